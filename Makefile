@@ -1,0 +1,47 @@
+# ============================================================================
+# Makefile  build, simulate and test the CDC macro
+# ============================================================================
+
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all logic sim test unit signoff diagram clean
+
+all: logic
+
+# ----------------------------------------------------------------------------
+# Logic netlist
+# ----------------------------------------------------------------------------
+
+logic: build/logic/cdc_logic.spice
+
+build/logic/cdc_logic.spice: rtl/cdc_logic.sv rtl/synth.ys rtl/spice_netlist.py
+	mkdir -p build/logic
+	ln -sf $${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/logic/cells.lib
+	yosys -q -l build/logic/synth.log -s rtl/synth.ys
+	$(PYTHON) rtl/spice_netlist.py build/logic/cdc_logic_synth.v $@
+
+# ----------------------------------------------------------------------------
+# Converter at the typical corner
+# ----------------------------------------------------------------------------
+
+sim: logic
+	signoff sim signoff/cdc.toml cdc_tt --corner tt --samples 0
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/cdc.toml; status=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+unit: logic
+	$(PYTHON) -m pytest -q tests
+
+diagram:
+	$(PYTHON) scripts/block_diagram.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,53 @@
+* ============================================================================
+* cdc_core.spice  converter top level, wiring only
+* ============================================================================
+
+.include bias.spice
+.include frontend.spice
+.include int1.spice
+.include int2.spice
+.include quantizer.spice
+.include ../build/logic/cdc_logic.spice
+
+.subckt cdc_core VDD VSS CLK RST_N CAL TRIM_LD TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4
++ E1 E2 BS FRAME TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY
+
+* ----------------------------------------------------------------------------
+* Bias and references
+* ----------------------------------------------------------------------------
+XBIAS  VDD VSS ib1 ib2 ib3 vcm vcm3 vcm9 vqt bias
+
+* ----------------------------------------------------------------------------
+* Phase generator and sequencer
+* ----------------------------------------------------------------------------
+XLOGIC VDD VSS CLK RST_N CAL TRIM_LD TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 b
++      ph1 ph2 ph1d ph2d lclk rst xa xb e1u_n e1d e2u_n e2d
++      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb
++      BS FRAME TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY cdc_logic
+
+* ----------------------------------------------------------------------------
+* Modulator
+* ----------------------------------------------------------------------------
+XFE    VDD VSS E1 E2 sa sb vcm ph1 ph1d ph2 e1u_n e1d e2u_n e2d
++      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb frontend
+XINT1  VDD VSS sa sb y1a y1b ph1 ph2 rst xa xb ib1 vcm vcm3 vcm9 int1
+XINT2  VDD VSS y1a y1b y2a y2b ph1 ph2 ph1d ph2d rst ib2 vcm3 vcm9 int2
+XQ     VDD VSS y1a y1b y2a y2b ph1 ph2 lclk b ib3 vcm3 vqt quantizer
+
+* ----------------------------------------------------------------------------
+* Wire loads between blocks (estimate)
+* ----------------------------------------------------------------------------
+* wire load (estimate)
+CWph1  ph1   VSS   0.1p
+* wire load (estimate)
+CWph2  ph2   VSS   0.1p
+* wire load (estimate)
+CWph2d ph2d  VSS   0.1p
+* wire load (estimate)
+CWb    b     VSS   30f
+* wire load (estimate)
+CWy2a  y2a   VSS   0.1p
+* wire load (estimate)
+CWy2b  y2b   VSS   0.1p
+
+.ends cdc_core

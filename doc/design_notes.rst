@@ -1,0 +1,138 @@
+.. ============================================================================
+.. design_notes.rst  design failures met on the way, with cause and fix
+.. ============================================================================
+
+=================
+CDC Design Notes
+=================
+
+Each entry gives a failure that a simulation or a test showed, its cause and
+its fix. Runs named here are the ones that showed the failure, not sign-off
+runs.
+
+1. Converter
+============
+
+1.1 Reference taps dragged by the integrator reset
+---------------------------------------------------
+
+In the first whole-circuit run the reset switches tied int1's outputs to
+vcm3 for the whole time RST_N was low. The phases stood still, so neither
+common-mode feedback refreshed, and OTA1 drove about 30 uA into the tap. vcm3
+rose from 0.60 to 0.98 V and vcm to 1.27 V, and the first conversion started
+with the output common mode near 1 V. The output chopper's nMOS switches are
+then off and the loop opens.
+
+The integrator reset now shorts y1a to y1b (and y2a to y2b) instead of tying
+them to vcm3, so no output current reaches the ladder. While RST_N is low the
+reset is not asserted. After its release the sequencer runs 16 warm-up samples
+with the phases running and the integrators reset in every phase 1, so both
+common-mode loops settle before sample 0.
+
+1.2 DAC bottom plates moving under floating top plates
+------------------------------------------------------
+
+The first plate drive followed ph2d, so the plates returned to their phase-1
+level when ph2d fell. At that moment ph2 had opened and ph1 had not closed, so
+the top plates floated, and with b = 1 the A-side tops were pushed to about
+2.6 V. Their pMOS switch and junctions conducted, and each such sample lost
+0.08 V of int1 output in the hold phase. The plates now move only on ph1d
+edges: to the phase-2 level as ph1d falls, back as ph1d rises after ph1 has put
+the tops on vcm. A trim code loaded by TRIM_LD reaches the plates at the start
+of tick 1 for the same reason.
+
+1.3 Electrode and trim charges reaching the summing node apart
+--------------------------------------------------------------
+
+The electrodes and the trim DAC each move up to 15 pC per side, in opposite
+directions. Connected to the summing node by separate switches, the DAC charge
+arrived about 1.5 ns before the electrode charge, sa fell to 0.22 V and the
+OTA1 gate behind the level-shift capacitor to -1.03 V. The gate refresh switch
+and its junction conducted, and the level-shift charge drifted by 30 mV a
+sample until the summing nodes stood 0.2 V apart. Each electrode is now joined
+to its own DAC top plates (the island) from ph1d falling to ph1 rising, while
+the plates move with a 10 to 20 ns time constant. The two charges cancel on
+the island, and ph2 then connects only their difference (at most 5 pC) to the
+summing node.
+
+1.4 Phases and simulation time
+------------------------------
+
+The first phase generator made its non-overlap from a 48-cell delay chain.
+Its ripple, with about 2,000 logic transistors, made a whole-circuit transient
+cost 80 CPU-seconds per microsecond. Phase 1 now runs from tick 0.5 to tick 2
+and phase 2 from tick 2.5 to tick 4, using the CLK falling edge, so the
+non-overlap gaps are 120 ns at every corner and only an 8-cell lag orders each
+phase and its delayed copy. Each phase lasts 375 ns instead of 480 ns.
+
+1.5 Logic misread by coarse time steps
+--------------------------------------
+
+With ngspice's default charge tolerance and a maximum step of 25 to 50 ns, the
+logic skipped ticks: the first FRAME came three samples late, or a sample
+lasted 750 ns. Device bypass made it worse, with FRAME never reaching a valid
+level. The few-fF nodes of the flip-flops need chgtol = 1e-15 and a maximum
+step of 10 ns, without bypass. Every deck that holds cdc_logic or the latch
+uses these options. ngspice's default maximum step also equals the print step,
+so every transient sets its own.
+
+2. Blocks
+=========
+
+2.1 Bias
+--------
+
+The first start-up device sat between the pMOS gate line and the nMOS diode.
+At ss_cold the core then settled in a third state at 0.2 uA instead of 7 uA.
+The start device now pulls the pMOS gate line low, and a detector that compares
+a mirrored unit of core current with a weak pull-up switches it off. The
+w = 0.42, l = 20 pMOS bin has a negative Pclm at ss and -40 C, so the pull-up
+is four l = 8 devices in series. The ladder current was raised to about 6 uA at
+tt after the 21.6 pF of tap decoupling gave a 1.7 us settling time constant.
+
+2.2 Quantizer
+-------------
+
+The sum nodes reset to vqt = 2 VDD/3, which is 1.08 V at ss_cold, inside the
+dead band of a CMOS switch. The reset switch is a transmission gate whose pMOS
+has its own n-well tied to vqt, so it has no body effect. The StrongARM first
+used lclk for both its tail and its reset devices, which were partly on
+together on the falling edge. Local clocks now turn the tail on after the reset
+turns off, and off before the reset turns on.
+
+2.3 int2
+--------
+
+The nMOS mirror outputs were first drawn crossed, which would have made the
+integrating loop positive. Tracing the signal path before the first run caught
+it. OTA2's open-loop gain is about 41 dB, limited by the mirror's output
+conductance, so k2 reads 0.294 instead of 0.300. This is accepted for the
+second integrator.
+
+2.4 Logic
+---------
+
+dlygate4sd3_1 cannot be simulated at ss_cold: ngspice stops on a model check of
+its 0.42/0.5 um pMOS. The lag cells are clkdlybuf4s50_1. A binary tick counter
+would glitch lclk on the 01 to 10 step, so the tick counter is a 2-bit Johnson
+counter. Yosys merged tha with tca while half is held at 1, which a SPICE port
+list cannot express, so each such output gets its own buffer.
+
+3. Benches
+==========
+
+3.1 ngspice batch runs
+----------------------
+
+ngspice in batch mode runs the analysis a second time after a ``.control``
+block that ends without ``quit``, and every ``param`` measure fails on that
+pass. Every deck ends its control block with ``quit``. A ``.meas`` whose
+``param`` holds only ``.param`` names also fails, so the ideal mean is computed
+from measured capacitor currents.
+
+3.2 Bench windows
+-----------------
+
+ngspice 45 rejects ``.meas`` windows (FROM, TO, TD) that name other measures,
+so int2_step finds its windows in ``.control``. At ss_cold the bias bench rang
+from point to point with trapezoidal integration; it uses Gear integration.

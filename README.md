@@ -1,0 +1,99 @@
+# CDC: Capacitance-to-Digital Converter Macro for SKY130
+
+The CDC macro converts the capacitance of a floating-target electrode pair into
+a bitstream. It is an incremental second-order feedforward 1-bit sigma-delta
+modulator at 1 MHz whose first stage is a chopped differential charge
+integrator. Each conversion lasts 1000 samples (1 ms), and a second-order
+cascade of integrators (CoI2) outside the macro decimates the bitstream. The
+target span is 2 pF about a trimmed baseline of 0 to 6 pF, with at most
+100 aF rms of noise.
+
+The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
+res_high_po of sky130A, with a phase generator and sequencer synthesised to
+sky130_fd_sc_hd. This release is a first complete circuit at schematic level.
+No block is drawn yet.
+
+![Block diagram](doc/block_diagram.png)
+
+## 1. Results
+
+The figures below come from `signoff run signoff/cdc.toml`, the run that CI
+makes. Each names the bench and corner that produced it. A figure that is not
+met yet is listed in `signoff/pending` with its reason.
+
+@RESULTS@
+
+## 2. Operation
+
+The electrodes E1 and E2 are driven in anti-phase in phase 1 and joined to the
+first integrator's summing nodes in phase 2. A 5-bit trim DAC of 0.2 pF units
+above a fixed C0 cancels the baseline, and a bipolar 2 pF feedback DAC closes
+the loop. The mean of the bitstream is
+
+    mean(BS) = 1/2 + (Cx' - Ct) / (2 Cfb),   Ct = C0 + n Cu,   n = 0 ... 31
+
+where Cx' is the series capacitance of the electrodes plus half the pad
+capacitance of one electrode. Every 50 samples the chopper inverts the
+excitation and the DAC polarity and exchanges the two integrating capacitors,
+which moves offset, 1/f noise and electrode-pair interference out of band.
+
+The ports are listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | 4 MHz clock, four ticks a sample |
+| RST_N | input | Asynchronous reset, low active |
+| CAL | input | Reserved for the trim search, unused in this release |
+| TRIM_IN[4:0], TRIM_LD | input | Trim code, taken while TRIM_LD is high |
+| E1, E2 | analog | Electrode pads |
+| BS | output | Bitstream, read on the rising CLK edge that starts tick 3 |
+| FRAME | output | High with the bit of the first sample of each conversion |
+| TRIM[4:0] | output | Trim code in use |
+| READY | output | High while the sequencer runs |
+
+After RST_N is released the sequencer runs 16 warm-up samples with both
+integrators held in reset, so that the common-mode loops settle, and then
+starts the first conversion. A tester reads BS on the CLK edge that starts
+tick 3 of each sample and starts a conversion at the first such edge with
+FRAME high.
+
+## 3. Use
+
+The project needs the `signoff` command of this machine, ngspice 45, Yosys with
+the sky130_fd_sc_hd Liberty, Icarus Verilog, Python 3 with NumPy and pytest,
+and sky130A under `PDK_ROOT`. `signoff` is the project's sign-off. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failure is listed in `signoff/pending`.
+
+Run the converter at the typical corner and print its figures:
+
+    make sim
+
+Run the unit tests and the whole sign-off, then print the open items:
+
+    make test
+
+`make` alone synthesises the logic to `build/logic/cdc_logic.spice`.
+`make diagram` redraws the block diagram.
+
+## 4. Files
+
+The repository is organised as follows.
+
+| Path | Contents |
+|---|---|
+| circuits/ | One SPICE subcircuit a block, and cdc_core, which only wires them |
+| rtl/ | Phase generator and sequencer, synthesis script and SPICE writer |
+| benches/ | ngspice decks, and Python for the command bench and post-processing |
+| cdc/ | Measurement code: records, bitstream mean, CoI2 weights, supply power |
+| tests/ | pytest tests, Icarus bench, synthetic records in tests/cases/, planted faults |
+| signoff/ | Sign-off configuration, the locked limits and the open items |
+| doc/ | Review table, design notes, block diagram |
+
+## 5. Bench times
+
+Each bench's wall time on one ngspice thread, from the CI run named in
+section 1, is listed below.
+
+@TIMES@
