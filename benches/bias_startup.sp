@@ -89,8 +89,10 @@ let slow = i(VM1S)
 let last = length(fast) - 1
 let fast_out = (abs(fast - fast[last]) gt 0.05*fast[last]) or (fast lt 1u)
 let slow_out = (abs(slow - slow[last]) gt 0.05*slow[last]) or (slow lt 1u)
-meas tran fast_settled when fast_out=0.5 cross=last
-meas tran slow_settled when slow_out=0.5 cross=last
+* The last out-of-band time point marks settling. A core that never starts
+* stays out of band to the end of the run and gets the whole run as its time.
+let fast_settled = vecmax(time * fast_out)
+let slow_settled = vecmax(time * slow_out)
 
 let settle_fast_us = (fast_settled - 1u)*1e6
 let settle_slow_us = (slow_settled - 1m)*1e6
@@ -108,7 +110,7 @@ end
 * settling of vcm3 to 1 % after the fast ramp
 let tap = v(vcm3_fast)
 let tap_out = abs(tap - tap[last]) gt 0.01*tap[last]
-meas tran tap_settled when tap_out=0.5 cross=last
+let tap_settled = vecmax(time * tap_out)
 let tap_settle_us = (tap_settled - 1u)*1e6
 
 echo "settle_fast_us = $&settle_fast_us"

@@ -24,7 +24,7 @@ Vsup   supply 0 pwl(0 0 1u {vdd})
 Rsup   supply vdd 1
 Vclk   clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 Rclk   clk_src clk 50
-Vrst   rst_src 0 pwl(0 0 3u 0 3.001u {vdd})
+Vrst   rst_src 0 pwl(0 0 3.05u 0 3.051u {vdd})
 Rrst   rst_src rst_n 50
 Vhi    hi_src 0 pwl(0 0 1u {vdd})
 Rhi    hi_src hi 50

@@ -7,8 +7,8 @@ int1_gain: first-integrator DC gain in switched-capacitor operation
 * by about 65 mV a sample to the other edge of the +-0.25 V range. The gain is
 * the change of y1a - y1b over the change of sa - sb across three chords of
 * that range, both read at the end of phase 1, and the least is reported.
-* RST_N rises at 3 us, so after 16 warm-up samples sample 0 starts at
-* t0 = 19.5 us. The differences of sa - sb are about 0.2 mV, so this deck
+* RST_N rises at 3.05 us, between CLK edges, and sample 0, the one with
+* FRAME, starts at t0 = 19.5 us. The differences of sa - sb are about 0.2 mV, so this deck
 * tightens reltol tenfold.
 
 .include ../circuits/bias.spice
@@ -30,7 +30,7 @@ Vsup   supply 0 pwl(0 0 1u {vdd})
 Rsup   supply vdd 1
 Vclk   clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 Rclk   clk_src clk 50
-Vrst   rst_src 0 pwl(0 0 3u 0 3.001u {vdd})
+Vrst   rst_src 0 pwl(0 0 3.05u 0 3.051u {vdd})
 Rrst   rst_src rst_n 50
 Vtrim  trim_src 0 pwl(0 0 1u {vdd})
 Rtrim  trim_src trim_hi 50
@@ -64,7 +64,7 @@ Bsdiff sdiff 0 v=v(sa)-v(sb)
 Bydiff ydiff 0 v=v(y1a)-v(y1b)
 
 .options klu chgtol=1e-15 trtol=40 reltol=1e-4
-.tran 2n {t0+9.2u} 0 50n
+.tran 2n {t0+9.2u} 0 20n
 
 .meas tran e0 find v(sdiff)   when v(ph1d)='vdd/2' fall=1 td={t0}
 .meas tran y0 find v(ydiff) when v(ph1d)='vdd/2' fall=1 td={t0}

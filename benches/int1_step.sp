@@ -32,12 +32,13 @@ Vsup   supply 0 pwl(0 0 1u {vdd})
 Rsup   supply vdd 1
 Vclk   clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 Rclk   clk_src clk 50
-Vrst   rst_src 0 pwl(0 0 3u 0 3.001u {vdd})
+Vrst   rst_src 0 pwl(0 0 3.05u 0 3.051u {vdd})
 Rrst   rst_src rst_n 50
 Vtrim  trim_src 0 pwl(0 0 1u {vdd})
 Rtrim  trim_src trim_hi 50
-* RST_N rises at 3 us, so after 16 warm-up samples sample k starts at
-* t0 + k us. b changes in tick 1, while the DAC tops sit on vcm.
+* RST_N rises at 3.05 us, between CLK edges, and sample k starts at t0 + k us,
+* where sample 0 is the one with FRAME. b changes in tick 1, while the DAC
+* tops sit on vcm.
 Vb     b_src 0 pwl(0 0 {t0+0.3u} 0 {t0+0.301u} {vdd} {t0+1.3u} {vdd} {t0+1.301u} 0 {t0+2.3u} 0 {t0+2.301u} {vdd} {t0+3.3u} {vdd} {t0+3.301u} 0)
 Rb     b_src b 50
 
@@ -57,6 +58,16 @@ XINT2  vdd 0 y1a y1b y2a y2b ph1 ph2 ph1d ph2d rst ib2 vcm3 vcm9 int2
 XQ     vdd 0 y1a y1b y2a y2b ph1 ph2 lclk bq ib3 vcm3 vqt quantizer
 Vint   vi 0 0
 XSEN   e1 e2 vi sensor cs=16p
+
+* The same chain without steps. Each step response is read as the difference
+* of the two, which removes the sampling kicks of int2 and the quantizer.
+XBIASR vdd 0 ib1r ib2r ib3r vcmr vcm3r vcm9r vqtr bias
+XFER   vdd 0 e1r e2r sar sbr vcmr ph1 ph1d ph2 e1u_n e1d e2u_n e2d
++      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb frontend
+XINT1R vdd 0 sar sbr y1ar y1br ph1 ph2 rst xa xb ib1r vcmr vcm3r vcm9r int1
+XINT2R vdd 0 y1ar y1br y2ar y2br ph1 ph2 ph1d ph2d rst ib2r vcm3r vcm9r int2
+XQR    vdd 0 y1ar y1br y2ar y2br ph1 ph2 lclk bqr ib3r vcm3r vqtr quantizer
+XSENR  e1r e2r vi sensor cs=16p
 
 * differential steps into the summing nodes, 0.1 pF and 1 V
 Vds    ds_src 0 pwl(0 0 {t0+3.1u} 0 {t0+3.101u} 1 {t0+4.8u} 1 {t0+4.801u} 0)
@@ -107,7 +118,8 @@ Cpb    pb sbx 5p
 
 * measured quantities as nodes, because ngspice saves no par() expression
 Bydiff  ydiff     0 v=v(y1a)-v(y1b)
-Bycm    ycm       0 v=(v(y1a)+v(y1b))/2
+Bstep   dstep     0 v=v(y1a)-v(y1b)-v(y1ar)+v(y1br)
+Bcstep  cstep     0 v=(v(y1a)+v(y1b)-v(y1ar)-v(y1br))/2
 Byxdiff yxdiff    0 v=v(y1ax)-v(y1bx)
 Bglow   gate_low  0 v=min(v(xint1x.ga),v(xint1x.gb))
 Bghigh  gate_high 0 v=max(v(xint1x.ga),v(xint1x.gb))
@@ -115,7 +127,7 @@ Byxlow  yx_low    0 v=min(v(y1ax),v(y1bx))
 Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
 
 .options klu chgtol=1e-15 trtol=40
-.tran 2n {t0+23.6u} 0 50n
+.tran 2n {t0+23.6u} 0 20n
 
 * ----------------------------------------------------------------------------
 * Settling at the end of phase 2
@@ -133,30 +145,35 @@ Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
 * Differential steps
 * ----------------------------------------------------------------------------
 
-.meas tran dp_before find v(ydiff) at={t0+3.09u}
-.meas tran dp_min    min  v(ydiff) from={t0+3.1u} to={t0+3.45u}
-.meas tran dp_final  find v(ydiff) at={t0+3.47u}
-.meas tran dp_overshoot_pct param='100*max(dp_final-dp_min,0)/abs(dp_final-dp_before)'
+.meas tran dp_before find v(dstep) at={t0+3.09u}
+.meas tran dp_max    max  v(dstep) from={t0+3.1u} to={t0+3.45u}
+.meas tran dp_min    min  v(dstep) from={t0+3.1u} to={t0+3.45u}
+.meas tran dp_final  find v(dstep) at={t0+3.47u}
+.meas tran dp_sign param='(dp_final-dp_before)/abs(dp_final-dp_before)'
+.meas tran dp_overshoot_pct param='100*max(0.5*(1+dp_sign)*(dp_max-dp_final)+0.5*(1-dp_sign)*(dp_final-dp_min),0)/abs(dp_final-dp_before)'
 
-.meas tran dq_before find v(ydiff) at={t0+4.79u}
-.meas tran dq_max    max  v(ydiff) from={t0+4.8u} to={t0+4.98u}
-.meas tran dq_final  find v(ydiff) at={t0+4.985u}
-.meas tran dq_overshoot_pct param='100*max(dq_max-dq_final,0)/abs(dq_final-dq_before)'
+.meas tran dq_before find v(dstep) at={t0+4.79u}
+.meas tran dq_max    max  v(dstep) from={t0+4.8u} to={t0+4.98u}
+.meas tran dq_min    min  v(dstep) from={t0+4.8u} to={t0+4.98u}
+.meas tran dq_final  find v(dstep) at={t0+4.985u}
+.meas tran dq_sign param='(dq_final-dq_before)/abs(dq_final-dq_before)'
+.meas tran dq_overshoot_pct param='100*max(0.5*(1+dq_sign)*(dq_max-dq_final)+0.5*(1-dq_sign)*(dq_final-dq_min),0)/abs(dq_final-dq_before)'
 
 * ----------------------------------------------------------------------------
 * Common-mode steps
 * ----------------------------------------------------------------------------
 
-.meas tran cp_before find v(ycm) at={t0+5.09u}
-.meas tran cp_peak   max  v(ycm) from={t0+5.1u} to={t0+5.45u}
-.meas tran cp_min    min  v(ycm) from={t0+5.1u} to={t0+5.45u}
-.meas tran cp_final  find v(ycm) at={t0+5.47u}
-.meas tran cp_overshoot_pct param='100*max(cp_before-cp_min,0)/abs(cp_peak-cp_before)'
+* The common-mode feedback takes the step back out, so the overshoot is read
+* against the peak excursion: how far the output swings past its start.
+.meas tran cp_before find v(cstep) at={t0+5.09u}
+.meas tran cp_max    max  v(cstep) from={t0+5.1u} to={t0+5.45u}
+.meas tran cp_min    min  v(cstep) from={t0+5.1u} to={t0+5.45u}
+.meas tran cp_overshoot_pct param='100*max(cp_before-cp_min,0)/abs(cp_max-cp_before)'
 
-.meas tran cq_before find v(ycm) at={t0+6.79u}
-.meas tran cq_peak   min  v(ycm) from={t0+6.8u} to={t0+6.98u}
-.meas tran cq_max    max  v(ycm) from={t0+6.8u} to={t0+6.98u}
-.meas tran cq_overshoot_pct param='100*max(cq_max-cq_before,0)/abs(cq_peak-cq_before)'
+.meas tran cq_before find v(cstep) at={t0+6.79u}
+.meas tran cq_max    max  v(cstep) from={t0+6.8u} to={t0+6.98u}
+.meas tran cq_min    min  v(cstep) from={t0+6.8u} to={t0+6.98u}
+.meas tran cq_overshoot_pct param='100*max(cq_max-cq_before,0)/abs(cq_min-cq_before)'
 
 .meas tran overshoot_pct param='max(max(dp_overshoot_pct,dq_overshoot_pct),max(cp_overshoot_pct,cq_overshoot_pct))'
 
@@ -174,7 +191,7 @@ Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
 
 .control
 set num_threads=1
-save v(ph1d) v(ph2) v(ydiff) v(ycm) v(yxdiff) v(gate_low) v(gate_high) v(yx_low) v(yx_high)
+save v(ph1d) v(ph2) v(ydiff) v(dstep) v(cstep) v(yxdiff) v(gate_low) v(gate_high) v(yx_low) v(yx_high)
 run
 quit
 .endc

@@ -98,7 +98,9 @@ CWY2B  y2b 0 0.1p
 CKA    lclk y2a 5f
 CKB    lclk y2b 5f
 
-.tran 1n 5u
+* The sequencer's 16 warm-up samples put sample 0 at about 17.5 us.
+.options klu chgtol=1e-15
+.tran 1n 22u 0 10n
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ def level_at(time, signal, instants, threshold):
     return (np.interp(instants, time, signal) > threshold).astype(int)
 
 
-def sample_edges(time, clk, frame, vdd, count, ticks=4):
+def sample_edges(time, clk, frame, vdd, count, ticks=4, conversion=1000):
     """The rising CLK edges at which a tester reads BS: the first edge where
     FRAME is high, then every fourth edge, count edges in all."""
     threshold = vdd / 2
@@ -37,6 +37,12 @@ def sample_edges(time, clk, frame, vdd, count, ticks=4):
     picks = framed[0] + ticks * np.arange(count)
     if picks[-1] >= len(edges):
         raise BitstreamError(f"the record holds fewer than {count} samples after FRAME")
+
+    # FRAME again inside a conversion means that the sequencer restarted
+    framed_picks = np.nonzero(level_at(time, frame, edges[picks], threshold))[0]
+    stray = framed_picks[framed_picks % conversion != 0]
+    if len(stray):
+        raise BitstreamError(f"FRAME is high again at sample {stray[0]}")
     return edges[picks]
 
 

@@ -76,6 +76,39 @@ step of 10 ns, without bypass. Every deck that holds cdc_logic or the latch
 uses these options. ngspice's default maximum step also equals the print step,
 so every transient sets its own.
 
+1.6 Sequencer reset by a numerical upset
+-----------------------------------------
+
+A 62 us whole-circuit run with ``trtol = 40`` and a 50 ns maximum step
+showed READY (the sequencer's run flag) falling twice in the middle of a
+CLK half-period, at 40.2 and 58.9 us, with RST_N high and no clock edge near.
+Each time the sequencer restarted its warm-up. With ``trtol = 20`` the flag
+instead fell on a CLK edge at 30.5 us, because the synchroniser's first
+flip-flop had changed state on its own. Both flip-flops hold a constant
+level, so no logic path can clear them, and the events move with the
+simulator's step control. The same circuit with ``trtol = 40`` and a 20 ns
+maximum step ran 62 us without an event at the same cost (827 s against
+788 s). The whole-circuit decks use that step, and each run's record is read
+through FRAME, so a restart would show as a missing or late frame.
+
+1.7 First sample set by a removal-time race
+--------------------------------------------
+
+The run flag first came from a rising-edge flip-flop and released the
+asynchronous resets of the rising-edge counters 0.3 ns after the same CLK
+edge. In the Icarus simulation the counters then held for that edge and
+sample 0 came 16 samples after the run flag. On the transistors at tt they
+took a step on that edge, so sample 0 came one sample early and the int1
+benches, which place their stimuli from the start of sample 0, read the
+wrong samples. A run flag that lifts a reset so close to the clock edge
+misses the flip-flops' removal time, and the outcome can differ between
+corners. The rising-edge flip-flops now take their reset from a copy of the
+run flag retimed on the falling edge (``run_late``), and the falling-edge
+flip-flops from the run flag itself, so every reset lifts 125 ns from the
+next edge of the flip-flops it holds. The benches also release RST_N between
+CLK edges, as the synchroniser's first stage would otherwise decide on an
+edge.
+
 2. Blocks
 =========
 
@@ -136,3 +169,30 @@ from measured capacitor currents.
 ngspice 45 rejects ``.meas`` windows (FROM, TO, TD) that name other measures,
 so int2_step finds its windows in ``.control``. At ss_cold the bias bench rang
 from point to point with trapezoidal integration; it uses Gear integration.
+
+3.3 Saved vectors and measures
+------------------------------
+
+A deck that limits ``save`` to single nodes cannot measure ``v(a,b)`` or a
+``par()`` expression afterwards, because ngspice keeps neither. int1_gain and
+int1_step failed every measure this way. Both decks now form their
+differences in B sources and save those nodes.
+
+3.4 int1 step response against its sampling kicks
+-------------------------------------------------
+
+The first int1_step read 513 % overshoot for a differential step of 8 mV.
+The step was measured on the outputs alone, and in the same window int2's
+sampling capacitors and the quantizer's sum load y1a and y1b, which dipped
+by 32 mV and recovered. The bench now runs a second, identical chain without
+the steps, and reads each response as the difference of the two.
+
+3.5 Start-up time of a core that never starts
+---------------------------------------------
+
+bias_startup found its settling time with a crossing measure. With the
+start-up device on the wrong gate line the core stayed at 8 pA, the measure
+found no crossing, and the bench printed no figure instead of a failing one.
+The settling time is now the last time point out of band, so a core that
+never starts reads the whole run.
+

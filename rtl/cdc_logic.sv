@@ -71,12 +71,21 @@ module cdc_logic (
   // Reset release
   // --------------------------------------------------------------------------
 
+  // run releases the falling-edge flops and run_late, half a tick later, the
+  // rising-edge flops. Each reset then lifts 125 ns away from the edges of
+  // the flops it holds, so no removal time is at stake and every corner
+  // starts on the same sample.
   logic reset_meta;
   logic run;
+  logic run_late;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {run, reset_meta} <= 2'b00;
     else        {run, reset_meta} <= {reset_meta, 1'b1};
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) run_late <= 1'b0;
+    else        run_late <= run;
 
   // --------------------------------------------------------------------------
   // Tick counter
@@ -86,8 +95,8 @@ module cdc_logic (
   // edge, so lclk decodes from the flops without a glitch.
   logic [1:0] tick;
 
-  always_ff @(posedge clk or negedge run)
-    if (!run) tick <= 2'b00;
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late) tick <= 2'b00;
     else      tick <= {tick[0], ~tick[1]};
 
   wire decision_tick = (tick == 2'b01);
@@ -118,8 +127,8 @@ module cdc_logic (
 
   wire wrap = (position == PERIOD_LEN - 1) && (period == PERIODS - 1);
 
-  always_ff @(posedge clk or negedge run)
-    if (!run) begin
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late) begin
       position <= 6'(START_POS);
       period   <= 5'(START_PERIOD);
       chop     <= 1'b0;
@@ -178,7 +187,7 @@ module cdc_logic (
   // Integrator reset and capacitor exchange
   // --------------------------------------------------------------------------
 
-  assign rst = run & ph1 & (first_sample | warm);
+  assign rst = run_late & ph1 & (first_sample | warm);
 
   // chop_late follows chop half a tick later, so the old pair opens 125 ns
   // before the new pair closes
@@ -209,8 +218,8 @@ module cdc_logic (
   logic plate_b;
   logic chop_plate;
 
-  always_ff @(posedge clk or negedge run)
-    if (!run)              chop_plate <= 1'b0;
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late)          chop_plate <= 1'b0;
     else if (tick == 2'b00) chop_plate <= chop;
 
   (* keep *) sky130_fd_sc_hd__mux2_1 plate_mux (.A0(chop_plate), .A1(~chop), .S(ph1d), .X(plate_a));
@@ -234,7 +243,7 @@ module cdc_logic (
     else if (trim_ld && tick == 2'b00)      code <= {trim_in4, trim_in3, trim_in2, trim_in1, trim_in0};
 
   assign half  = 1'b1;
-  assign ready = run;
+  assign ready = run_late;
 
   assign {trim4, trim3, trim2, trim1, trim0} = code;
 
@@ -256,8 +265,8 @@ module cdc_logic (
   // Bitstream output
   // --------------------------------------------------------------------------
 
-  always_ff @(posedge clk or negedge run)
-    if (!run) begin
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late) begin
       bs    <= 1'b0;
       frame <= 1'b0;
     end else if (decision_tick) begin

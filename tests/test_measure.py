@@ -76,6 +76,14 @@ def test_read_bits_fails_without_frame():
         bitstream.read_bits(time, clk, np.zeros_like(frame), bs, VDD, 10)
 
 
+def test_read_bits_fails_on_a_second_frame():
+    time, clk, frame, bs = synthetic_record(pattern(10))
+    again = (time >= time[np.argmax(frame > 0)] + 5 * 4 * TICK) & (time < time[np.argmax(frame > 0)] + 6 * 4 * TICK)
+    frame = np.where(again, VDD, frame)
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.read_bits(time, clk, frame, bs, VDD, 10)
+
+
 def test_read_bits_fails_on_a_short_record():
     time, clk, frame, bs = synthetic_record(pattern(10))
     with pytest.raises(bitstream.BitstreamError):

@@ -52,11 +52,13 @@ The ports are listed in the following table.
 | TRIM[4:0] | output | Trim code in use |
 | READY | output | High while the sequencer runs |
 
-After RST_N is released the sequencer runs 16 warm-up samples with both
-integrators held in reset, so that the common-mode loops settle, and then
-starts the first conversion. A tester reads BS on the CLK edge that starts
-tick 3 of each sample and starts a conversion at the first such edge with
-FRAME high.
+RST_N passes a two-stage synchroniser. The sequencer then runs 16 warm-up
+samples with both integrators reset in every phase 1, so that the
+common-mode loops settle, and starts the first conversion. With RST_N
+released between CLK edges, sample 0 starts 16.25 to 16.5 us later.
+
+A tester reads BS on the CLK edge that starts tick 3 of each sample, and
+starts a conversion at the first such edge with FRAME high.
 
 ## 3. Use
 
