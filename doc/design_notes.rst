@@ -72,12 +72,12 @@ With ngspice's default charge tolerance and a maximum step of 25 to 50 ns, the
 logic skipped ticks: the first FRAME came three samples late, or a sample
 lasted 750 ns. Device bypass made it worse, with FRAME never reaching a valid
 level. The few-fF nodes of the flip-flops need chgtol = 1e-15 and a maximum
-step of 10 ns, without bypass. Every deck that holds cdc_logic or the latch
-uses these options. ngspice's default maximum step also equals the print step,
+step of 10 to 20 ns, without bypass. Every deck that holds cdc_logic or the
+latch uses these options, which still leave the upsets of 1.6. ngspice's default maximum step also equals the print step,
 so every transient sets its own.
 
-1.6 Sequencer reset by a numerical upset
------------------------------------------
+1.6 Flip-flop upsets in whole-circuit transients (open)
+--------------------------------------------------------
 
 A 62 us whole-circuit run with ``trtol = 40`` and a 50 ns maximum step
 showed READY (the sequencer's run flag) falling twice in the middle of a
@@ -85,11 +85,18 @@ CLK half-period, at 40.2 and 58.9 us, with RST_N high and no clock edge near.
 Each time the sequencer restarted its warm-up. With ``trtol = 20`` the flag
 instead fell on a CLK edge at 30.5 us, because the synchroniser's first
 flip-flop had changed state on its own. Both flip-flops hold a constant
-level, so no logic path can clear them, and the events move with the
-simulator's step control. The same circuit with ``trtol = 40`` and a 20 ns
+level, so no logic path can clear them. The same circuit with a 20 ns
 maximum step ran 62 us without an event at the same cost (827 s against
-788 s). The whole-circuit decks use that step, and each run's record is read
-through FRAME, so a restart would show as a missing or late frame.
+788 s), and the 321 us cdc_tt run at tt with that step read a single FRAME.
+
+The step did not cure it. At ss_cold, two of the three 221 us modulator runs
+showed a second FRAME. With the retimed run flag (1.7), an int1_step run at
+tt restarted at 11.6 us, and 80 us runs at ss_cold with Gear integration or
+with ``chgtol = 1e-17`` showed no FRAME, a late FRAME or a restart. The
+logic alone, with the same options, ran 22 us at ss_cold with the expected
+sequence. The cause is not found. Every bench that holds the logic reads its
+record through FRAME or from fixed times, and tests/test_measure.py checks
+that a second FRAME inside a conversion voids a record.
 
 1.7 First sample set by a removal-time race
 --------------------------------------------
@@ -97,9 +104,9 @@ through FRAME, so a restart would show as a missing or late frame.
 The run flag first came from a rising-edge flip-flop and released the
 asynchronous resets of the rising-edge counters 0.3 ns after the same CLK
 edge. In the Icarus simulation the counters then held for that edge and
-sample 0 came 16 samples after the run flag. On the transistors at tt they
-took a step on that edge, so sample 0 came one sample early and the int1
-benches, which place their stimuli from the start of sample 0, read the
+sample 0 came 16 samples after the run flag. In one transistor-level run at
+tt they took a step on that edge, so sample 0 came one sample early and the
+int1 benches, which place their stimuli from the start of sample 0, read the
 wrong samples. A run flag that lifts a reset so close to the clock edge
 misses the flip-flops' removal time, and the outcome can differ between
 corners. The rising-edge flip-flops now take their reset from a copy of the
@@ -108,6 +115,20 @@ flip-flops from the run flag itself, so every reset lifts 125 ns from the
 next edge of the flip-flops it holds. The benches also release RST_N between
 CLK edges, as the synchroniser's first stage would otherwise decide on an
 edge.
+
+1.8 Bitstream mean above the ideal (open)
+-----------------------------------------
+
+cdc_tt at tt read a mean of 0.565 over samples 100 to 299 against an ideal
+of 0.520, and the 8 pF modulator run at ss_cold read 0.595 against 0.497.
+Both are offsets toward more input charge, 0.18 pF at tt and 0.45 pF at
+ss_cold, larger than the 35 fF that the electrode switches and wires add to
+the pads. The int1 summing nodes sit at VDD/2, and the capacitor exchange
+switches are nMOS with their gates at VDD, so at ss_cold a positive kick of
+the summing node leaves them with less than a threshold of drive. A
+transfer that is slower for one sign of charge than for the other would give
+such an offset. This was not yet confirmed: the one run with the summing
+nodes moved to VDD/3 was voided by the upsets of 1.6.
 
 2. Blocks
 =========

@@ -14,7 +14,8 @@ They worked concrete cases by hand and reported only faults they could show.
 A second reading of the plan added cases 10 and 11. The table below gives each
 failing case, its severity, the fix, and the test or run that covers it. A run
 marked *later* belongs to a part that is not built yet and is listed in
-``signoff/pending``.
+``signoff/pending``. The benches named in the last column exist, and their
+present figures, some of them not yet valid, are given in the README.
 
 .. list-table::
    :header-rows: 1

@@ -17,11 +17,30 @@ No block is drawn yet.
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/cdc.toml`, the run that CI
-makes. Each names the bench and corner that produced it. A figure that is not
-met yet is listed in `signoff/pending` with its reason.
+The converter is not signed off. The figures below come from single-bench
+runs made with `signoff sim` while the design was in progress, each at the
+corner named, and not from a whole sign-off run. Runs marked (a) used the
+logic before the run flag was retimed (doc/design_notes.rst, 1.7). A figure
+that is not met, or a row without a valid figure, is listed in
+`signoff/pending` with its reason.
 
-@RESULTS@
+| Row | Figure | Limit | Bench, corner | Status |
+|---|---|---|---|---|
+| power | 427.1 uW | 750 uW | cdc_tt, tt (a) | met |
+| power_stretch | 427.1 uW | 400 uW | cdc_tt, tt (a) | stretch, missed |
+| function_tt | 0.045 | 0.03 | cdc_tt, tt (a) | not met |
+| function | 0.098 (8 pF run) | 0.03 | modulator, ss_cold (a) | not met, two of three runs void |
+| int1_gain | none valid | 66 dB | int1_gain, tt | open |
+| int1_stability | none valid | 10 % | int1_step, tt and ss_cold | open |
+| int2_stability | 0.0057 %, 0.014 %, 0.00006 % | 10 % | int2_step, tt, ss_cold, ff_hot (a) | met |
+| quantizer | 1.28 ns | 100 ns | quantizer, ss_cold (a) | met |
+| bias_startup | 0.21 us, 0.36 us, 0.16 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met |
+| bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met |
+| agreement, noise, rejection, trim | | | model | not built |
+| logic_bench, logic_reset, flow rows | | | logic bench and flow | not built |
+
+The phase generator gives non-overlap gaps of at least 119.8 ns and a
+delayed-phase lag of at least 3.8 ns (phases, ss_cold, retimed logic).
 
 ## 2. Operation
 
@@ -95,7 +114,20 @@ The repository is organised as follows.
 
 ## 5. Bench times
 
-Each bench's wall time on one ngspice thread, from the CI run named in
-section 1, is listed below.
+Each bench's wall time on one ngspice thread, from the single-bench runs of
+section 1 with up to seven other simulations on the machine, is listed below.
 
-@TIMES@
+| Bench | Corner | Wall time |
+|---|---|---|
+| cdc_tt | tt | 63 min |
+| modulator (three runs in parallel) | ss_cold | 56 min |
+| int1_gain | tt | 22 min |
+| int1_step | tt, ss_cold | 13 min, 16 min |
+| int2_step | tt, ss_cold, ff_hot | 8 to 9 min each |
+| quantizer | ss_cold | 16 min |
+| phases | each corner | 2.6 min |
+| bias_startup | each corner, with 10 samples | under 1 min |
+
+A whole `signoff run` therefore takes far longer than the 30 minutes that CI
+aims at, mainly because of the nine 221 us whole-circuit runs of the
+modulator bench and the mismatch samples of int1_gain and quantizer.
