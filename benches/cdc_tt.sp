@@ -51,7 +51,7 @@ XCU    ru 0 sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69
 Vch    rh 0 pwl(0 0 1u 1)
 XCH    rh 0 sky130_fd_pr__cap_mim_m3_1 w=10.69 l=5.27
 
-.options klu chgtol=1e-15 trtol=40
+.options chgtol=1e-15 trtol=40
 .tran 2n 321u 0 20n
 
 .meas tran icu avg i(vcu) from=0.1u to=0.9u

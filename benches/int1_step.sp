@@ -126,7 +126,7 @@ Bghigh  gate_high 0 v=max(v(xint1x.ga),v(xint1x.gb))
 Byxlow  yx_low    0 v=min(v(y1ax),v(y1bx))
 Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
 
-.options klu chgtol=1e-15 trtol=40
+.options chgtol=1e-15 trtol=40
 .tran 2n {t0+23.6u} 0 20n
 
 * ----------------------------------------------------------------------------

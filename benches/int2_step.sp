@@ -99,7 +99,7 @@ CKA    lclk y2a 5f
 CKB    lclk y2b 5f
 
 * The sequencer's 16 warm-up samples put sample 0 at about 17.5 us.
-.options klu chgtol=1e-15
+.options chgtol=1e-15
 .tran 1n 22u 0 10n
 
 .control

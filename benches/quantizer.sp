@@ -70,8 +70,8 @@ RY2B   drive_b y2b 2k
 * 5 ns. At the default tolerance the step control ignores the small latch
 * nodes, and with longer steps it crosses a clock edge in a few large steps.
 * Either way the StrongARM and the phase counter can land in the wrong state.
-* KLU shortens the run, which the logic dominates.
-.option method=gear klu chgtol=1e-15
+* The default solver is kept, because KLU upset flip-flops in the logic.
+.option method=gear chgtol=1e-15
 .tran 0.5n 24u 0 5n
 
 .control

@@ -73,30 +73,31 @@ logic skipped ticks: the first FRAME came three samples late, or a sample
 lasted 750 ns. Device bypass made it worse, with FRAME never reaching a valid
 level. The few-fF nodes of the flip-flops need chgtol = 1e-15 and a maximum
 step of 10 to 20 ns, without bypass. Every deck that holds cdc_logic or the
-latch uses these options, which still leave the upsets of 1.6. ngspice's default maximum step also equals the print step,
+latch uses these options. ngspice's default maximum step also equals the print step,
 so every transient sets its own.
 
-1.6 Flip-flop upsets in whole-circuit transients (open)
---------------------------------------------------------
+1.6 Flip-flop upsets from the KLU solver
+----------------------------------------
 
 A 62 us whole-circuit run with ``trtol = 40`` and a 50 ns maximum step
 showed READY (the sequencer's run flag) falling twice in the middle of a
 CLK half-period, at 40.2 and 58.9 us, with RST_N high and no clock edge near.
 Each time the sequencer restarted its warm-up. With ``trtol = 20`` the flag
 instead fell on a CLK edge at 30.5 us, because the synchroniser's first
-flip-flop had changed state on its own. Both flip-flops hold a constant
-level, so no logic path can clear them. The same circuit with a 20 ns
-maximum step ran 62 us without an event at the same cost (827 s against
-788 s), and the 321 us cdc_tt run at tt with that step read a single FRAME.
+flip-flop had changed state on its own. A 20 ns maximum step, Gear
+integration and ``chgtol = 1e-17`` each still showed restarts, late or
+missing FRAMEs in other runs, while the logic alone ran clean.
 
-The step did not cure it. At ss_cold, two of the three 221 us modulator runs
-showed a second FRAME. With the retimed run flag (1.7), an int1_step run at
-tt restarted at 11.6 us, and 80 us runs at ss_cold with Gear integration or
-with ``chgtol = 1e-17`` showed no FRAME, a late FRAME or a restart. The
-logic alone, with the same options, ran 22 us at ss_cold with the expected
-sequence. The cause is not found. Every bench that holds the logic reads its
-record through FRAME or from fixed times, and tests/test_measure.py checks
-that a second FRAME inside a conversion voids a record.
+An int1_step deck at tt, cut to 13 us, showed the upset at exactly the same
+time in two runs with KLU: at 11.63 us the synchroniser's first flip-flop
+and READY fell together within one time step, 5 ns after a CLK edge, with
+RST_N, VDD and CLK steady, and the two nodes then alternated in sign from
+point to point. The same deck with ngspice's default sparse solver and
+otherwise the same options ran through 13 us without an event. Two
+unrelated flip-flops changing in one step point to a wrong linear solution
+that Newton accepted, so no deck uses KLU any more. The default solver takes
+about twice the run time. The README marks the figures that earlier runs
+gave with KLU.
 
 1.7 First sample set by a removal-time race
 --------------------------------------------
@@ -128,7 +129,8 @@ switches are nMOS with their gates at VDD, so at ss_cold a positive kick of
 the summing node leaves them with less than a threshold of drive. A
 transfer that is slower for one sign of charge than for the other would give
 such an offset. This was not yet confirmed: the one run with the summing
-nodes moved to VDD/3 was voided by the upsets of 1.6.
+nodes moved to VDD/3 was voided by the upsets of 1.6, and both offset
+figures come from runs made with KLU.
 
 2. Blocks
 =========

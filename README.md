@@ -19,8 +19,11 @@ No block is drawn yet.
 
 The converter is not signed off. The figures below come from single-bench
 runs made with `signoff sim` while the design was in progress, each at the
-corner named, and not from a whole sign-off run. Runs marked (a) used the
-logic before the run flag was retimed (doc/design_notes.rst, 1.7). A figure
+corner named, and not from a whole sign-off run. Every run in the table used
+the KLU solver, which was later found to upset flip-flops in the logic
+(doc/design_notes.rst, 1.6), and none has been repeated with the default
+solver yet. Runs marked (a) also used the logic before the run flag was
+retimed (1.7). A figure
 that is not met, or a row without a valid figure, is listed in
 `signoff/pending` with its reason.
 
