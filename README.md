@@ -19,10 +19,9 @@ No block is drawn yet.
 
 The converter is not signed off. The figures below come from single-bench
 runs made with `signoff sim` while the design was in progress, each at the
-corner named, and not from a whole sign-off run. Every run in the table used
-the KLU solver, which was later found to upset flip-flops in the logic
-(doc/design_notes.rst, 1.6), and none has been repeated with the default
-solver yet. Runs marked (a) also used the logic before the run flag was
+corner named, and not from a whole sign-off run. Every run in the table but
+the one marked "default solver" used the KLU solver, which was later found
+to upset flip-flops in the logic (doc/design_notes.rst, 1.6). Runs marked (a) also used the logic before the run flag was
 retimed (1.7). A figure
 that is not met, or a row without a valid figure, is listed in
 `signoff/pending` with its reason.
@@ -34,7 +33,7 @@ that is not met, or a row without a valid figure, is listed in
 | function_tt | 0.045 | 0.03 | cdc_tt, tt (a) | not met |
 | function | 0.098 (8 pF run) | 0.03 | modulator, ss_cold (a) | not met, two of three runs void |
 | int1_gain | none valid | 66 dB | int1_gain, tt | open |
-| int1_stability | none valid | 10 % | int1_step, tt and ss_cold | open |
+| int1_stability | 123 % | 10 % | int1_step, tt, default solver | not met |
 | int2_stability | 0.0057 %, 0.014 %, 0.00006 % | 10 % | int2_step, tt, ss_cold, ff_hot (a) | met |
 | quantizer | 1.28 ns | 100 ns | quantizer, ss_cold (a) | met |
 | bias_startup | 0.21 us, 0.36 us, 0.16 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met |
@@ -125,7 +124,7 @@ section 1 with up to seven other simulations on the machine, is listed below.
 | cdc_tt | tt | 63 min |
 | modulator (three runs in parallel) | ss_cold | 56 min |
 | int1_gain | tt | 22 min |
-| int1_step | tt, ss_cold | 13 min, 16 min |
+| int1_step | tt, ss_cold | 13 min, 16 min (KLU); 22 min CPU at tt with the default solver |
 | int2_step | tt, ss_cold, ff_hot | 8 to 9 min each |
 | quantizer | ss_cold | 16 min |
 | phases | each corner | 2.6 min |
