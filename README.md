@@ -32,7 +32,7 @@ that is not met, or a row without a valid figure, is listed in
 | power_stretch | 427.1 uW | 400 uW | cdc_tt, tt (a) | stretch, missed |
 | function_tt | 0.045 | 0.03 | cdc_tt, tt (a) | not met |
 | function | 0.098 (8 pF run) | 0.03 | modulator, ss_cold (a) | not met, two of three runs void |
-| int1_gain | none valid | 66 dB | int1_gain, tt | open |
+| int1_gain | -28.8 dB, not a valid gain | 66 dB | int1_gain, tt, default solver | open |
 | int1_stability | 123 % | 10 % | int1_step, tt, default solver | not met |
 | int2_stability | 0.0057 %, 0.014 %, 0.00006 % | 10 % | int2_step, tt, ss_cold, ff_hot (a) | met |
 | quantizer | 1.28 ns | 100 ns | quantizer, ss_cold (a) | met |
@@ -123,7 +123,7 @@ section 1 with up to seven other simulations on the machine, is listed below.
 |---|---|---|
 | cdc_tt | tt | 63 min |
 | modulator (three runs in parallel) | ss_cold | 56 min |
-| int1_gain | tt | 22 min |
+| int1_gain | tt | 22 min (KLU); 41 min CPU with the default solver |
 | int1_step | tt, ss_cold | 13 min, 16 min (KLU); 22 min CPU at tt with the default solver |
 | int2_step | tt, ss_cold, ff_hot | 8 to 9 min each |
 | quantizer | ss_cold | 16 min |
