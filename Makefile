@@ -13,13 +13,21 @@ all: logic
 # Logic netlist
 # ----------------------------------------------------------------------------
 
-logic: build/logic/cdc_logic.spice
+logic: build/logic/cdc_logic.spice build/logic/cdc_logic_mixed.spice build/logic/cdc_logic.vvp
 
 build/logic/cdc_logic.spice: rtl/cdc_logic.sv rtl/synth.ys rtl/spice_netlist.py
 	mkdir -p build/logic
 	ln -sf $${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/logic/cells.lib
 	yosys -q -l build/logic/synth.log -s rtl/synth.ys
 	$(PYTHON) rtl/spice_netlist.py build/logic/cdc_logic_synth.v $@
+
+# mixed-signal view for the whole-circuit benches: RTL in Icarus, kit-cell drivers
+build/logic/cdc_logic_mixed.spice build/logic/cdc_logic_cosim.sv &: rtl/mixed_netlist.py rtl/spice_netlist.py
+	mkdir -p build/logic
+	$(PYTHON) rtl/mixed_netlist.py build/logic/cdc_logic.vvp build/logic/cdc_logic_mixed.spice build/logic/cdc_logic_cosim.sv
+
+build/logic/cdc_logic.vvp: build/logic/cdc_logic_cosim.sv rtl/cell_models.sv rtl/cdc_logic.sv
+	iverilog -g2012 -s cdc_logic_cosim -o $@ build/logic/cdc_logic_cosim.sv rtl/cell_models.sv rtl/cdc_logic.sv
 
 # ----------------------------------------------------------------------------
 # Converter at the typical corner

@@ -6,10 +6,11 @@ cdc_tt: whole converter at the typical corner with 16 pF electrodes
 * trim code 26 leaves Cr near +0.08 pF. The ideal mean takes the unit MIM
 * capacitors measured in this run, so it follows the corner. cdc_tt_post.py
 * reads BS as a tester does and computes power and mean_error.
-* The flip-flops' few-fF nodes need chgtol = 1e-15; with the default, ngspice
-* steps over their transitions and the sequencer skips ticks.
+* The logic is the mixed view, RTL in Icarus behind kit-cell drivers. With
+* its XSPICE devices ngspice would cut trtol to 1, and xtrtol keeps 7.
 
 .include ../circuits/cdc_core.spice
+.include ../build/logic/cdc_logic_mixed.spice
 .include sensor.sp
 
 .param vdd=1.8
@@ -51,7 +52,7 @@ XCU    ru 0 sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69
 Vch    rh 0 pwl(0 0 1u 1)
 XCH    rh 0 sky130_fd_pr__cap_mim_m3_1 w=10.69 l=5.27
 
-.options chgtol=1e-15 trtol=40
+.options klu xtrtol=7
 .tran 2n 321u 0 20n
 
 .meas tran icu avg i(vcu) from=0.1u to=0.9u

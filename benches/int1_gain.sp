@@ -16,7 +16,7 @@ int1_gain: first-integrator DC gain in switched-capacitor operation
 .include ../circuits/int1.spice
 .include ../circuits/int2.spice
 .include ../circuits/quantizer.spice
-.include ../build/logic/cdc_logic.spice
+.include ../build/logic/cdc_logic_mixed.spice
 .include sensor.sp
 
 .param vdd=1.8
@@ -63,7 +63,7 @@ XSEN   e1 e2 vi sensor cs=16p
 Bsdiff sdiff 0 v=v(sa)-v(sb)
 Bydiff ydiff 0 v=v(y1a)-v(y1b)
 
-.options chgtol=1e-15 trtol=40 reltol=1e-4
+.options klu xtrtol=7 reltol=1e-4
 .tran 2n {t0+9.2u} 0 20n
 
 .meas tran e0 find v(sdiff)   when v(ph1d)='vdd/2' fall=1 td={t0}

@@ -18,7 +18,7 @@ int1_step: first-integrator step response, settling and capacitor exchange
 .include ../circuits/int1.spice
 .include ../circuits/int2.spice
 .include ../circuits/quantizer.spice
-.include ../build/logic/cdc_logic.spice
+.include ../build/logic/cdc_logic_mixed.spice
 .include sensor.sp
 
 .param vdd=1.8
@@ -126,7 +126,7 @@ Bghigh  gate_high 0 v=max(v(xint1x.ga),v(xint1x.gb))
 Byxlow  yx_low    0 v=min(v(y1ax),v(y1bx))
 Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
 
-.options chgtol=1e-15 trtol=40
+.options klu xtrtol=7
 .tran 2n {t0+23.6u} 0 20n
 
 * ----------------------------------------------------------------------------

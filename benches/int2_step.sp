@@ -4,7 +4,7 @@ int2_step: second integrator differential and common-mode step response
 * ============================================================================
 
 .include ../circuits/int2.spice
-.include ../build/logic/cdc_logic.spice
+.include ../build/logic/cdc_logic_mixed.spice
 
 .param vdd=1.8
 
@@ -99,7 +99,7 @@ CKA    lclk y2a 5f
 CKB    lclk y2b 5f
 
 * The sequencer's 16 warm-up samples put sample 0 at about 17.5 us.
-.options chgtol=1e-15
+.options klu xtrtol=7
 .tran 1n 22u 0 10n
 
 .control

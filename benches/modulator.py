@@ -79,6 +79,7 @@ def main():
         run.mkdir(exist_ok=True)
         deck = template
         for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@CORE@", str(core)),
+                           ("@LOGIC@", str(ROOT / "build" / "logic" / "cdc_logic_mixed.spice")),
                            ("@SENSOR@", str(ROOT / "benches" / "sensor.sp")), ("@CS@", name), ("@CODE@", bits)):
             deck = deck.replace(key, value)
         (run / "run.sp").write_text(deck)

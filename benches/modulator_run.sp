@@ -9,6 +9,7 @@ modulator run: whole converter, one DC input, 200 samples
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@CORE@"
+.include "@LOGIC@"
 .include "@SENSOR@"
 
 .param cs=@CS@ cp=1p
@@ -33,7 +34,7 @@ XCU    ru 0 sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69
 Vch    rh 0 pwl(0 0 1u 1)
 XCH    rh 0 sky130_fd_pr__cap_mim_m3_1 w=10.69 l=5.27
 
-.options chgtol=1e-15 trtol=40
+.options klu xtrtol=7
 .tran 2n 221u 0 20n
 
 .meas tran icu avg i(vcu) from=0.1u to=0.9u

@@ -5,7 +5,7 @@ quantizer: trip point search and decision time 2 mV beyond it
 
 .include ../circuits/bias.spice
 .include ../circuits/quantizer.spice
-.include ../build/logic/cdc_logic.spice
+.include ../build/logic/cdc_logic_mixed.spice
 
 .param vdd=1.8
 
@@ -70,7 +70,6 @@ RY2B   drive_b y2b 2k
 * 5 ns. At the default tolerance the step control ignores the small latch
 * nodes, and with longer steps it crosses a clock edge in a few large steps.
 * Either way the StrongARM and the phase counter can land in the wrong state.
-* The default solver is kept, because KLU upset flip-flops in the logic.
 .option method=gear chgtol=1e-15
 .tran 0.5n 24u 0 5n
 

@@ -7,7 +7,9 @@
 .include int1.spice
 .include int2.spice
 .include quantizer.spice
-.include ../build/logic/cdc_logic.spice
+
+* The deck includes a view of cdc_logic: build/logic/cdc_logic.spice in kit
+* cells, or build/logic/cdc_logic_mixed.spice for long runs.
 
 .subckt cdc_core VDD VSS CLK RST_N CAL TRIM_LD TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4
 + E1 E2 BS FRAME TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY

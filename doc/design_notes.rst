@@ -76,28 +76,26 @@ step of 10 to 20 ns, without bypass. Every deck that holds cdc_logic or the
 latch uses these options. ngspice's default maximum step also equals the print step,
 so every transient sets its own.
 
-1.6 Flip-flop upsets from the KLU solver
-----------------------------------------
+1.6 Flip-flop upsets in long runs
+---------------------------------
 
-A 62 us whole-circuit run with ``trtol = 40`` and a 50 ns maximum step
-showed READY (the sequencer's run flag) falling twice in the middle of a
-CLK half-period, at 40.2 and 58.9 us, with RST_N high and no clock edge near.
-Each time the sequencer restarted its warm-up. With ``trtol = 20`` the flag
-instead fell on a CLK edge at 30.5 us, because the synchroniser's first
-flip-flop had changed state on its own. A 20 ns maximum step, Gear
-integration and ``chgtol = 1e-17`` each still showed restarts, late or
-missing FRAMEs in other runs, while the logic alone ran clean.
+Whole-circuit runs with the logic in kit cells and a 20 ns maximum step lost
+or gained ticks: READY fell in the middle of a CLK half-period, or the Johnson
+tick counter went from 10 to 01, so a sample lasted three ticks. An int1_step
+deck cut to 13 us first pointed at ngspice's KLU solver, because the default
+sparse solver ran that deck clean. Later 24 us runs of cdc_tt at tt showed the
+same fault with the sparse solver (a tick lost between 10 and 11.7 us), with
+KLU at trtol 7 and 40, with Gear integration, with 200 pF of supply
+decoupling and with an ideal supply. The logic alone, with no analog block
+and KLU at a 20 ns maximum step, skipped ticks too, while the phases bench
+(logic alone, 2 ns maximum step) runs clean. The kit-cell flip-flops need
+steps of about 2 ns, so the solver was not the cause.
 
-An int1_step deck at tt, cut to 13 us, showed the upset at exactly the same
-time in two runs with KLU: at 11.63 us the synchroniser's first flip-flop
-and READY fell together within one time step, 5 ns after a CLK edge, with
-RST_N, VDD and CLK steady, and the two nodes then alternated in sign from
-point to point. The same deck with ngspice's default sparse solver and
-otherwise the same options ran through 13 us without an event. Two
-unrelated flip-flops changing in one step point to a wrong linear solution
-that Newton accepted, so no deck uses KLU any more. The default solver takes
-about twice the run time. The README marks the figures that earlier runs
-gave with KLU.
+The logic alone at a 2 ns step already costs about 34 CPU-seconds a
+microsecond (phases, 4.6 us in 2.6 minutes), and sign-off holds about
+3,300 us of whole-circuit time. The long runs now
+use a mixed view of the logic (1.9), and the phases bench keeps the
+kit-cell netlist at every corner.
 
 1.7 First sample set by a removal-time race
 --------------------------------------------
@@ -131,6 +129,25 @@ transfer that is slower for one sign of charge than for the other would give
 such an offset. This was not yet confirmed: the one run with the summing
 nodes moved to VDD/3 was voided by the upsets of 1.6, and both offset
 figures come from runs made with KLU.
+
+1.9 Logic view in long runs
+---------------------------
+
+The benches that hold the whole modulator include
+build/logic/cdc_logic_mixed.spice. It runs the RTL (with the timed models
+of the kit cells that it places) in Icarus through ngspice's d_cosim, and
+every output reaches the analog blocks through a sky130_fd_sc_hd__buf_2 on
+transistors, so the switches see kit-cell edges at the corner's supply.
+Inputs switch at VDD/2. A 24 us cdc_tt run at tt (KLU, three runs sharing the
+machine) then took 146 s, where the kit-cell logic had taken 567 s (KLU, six
+runs sharing it), and FRAME rose at 20.02 us as the RTL predicts. ngspice cuts trtol
+to 1 when XSPICE devices are present, and the decks set xtrtol = 7.
+
+d_cosim with Icarus stalled at time zero when one output port of the
+wrapper carried more than 32 bits (33 stalled, 32 ran), so the generated
+wrapper splits the 36 outputs into two ports. The supply power that cdc_tt
+reads leaves out the logic core, whose own supply current the phases bench
+prints.
 
 2. Blocks
 =========

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "rtl"))
 import spice_netlist  # noqa: E402
 
 SOURCES = [
-    ROOT / "tests" / "cell_models.sv",
+    ROOT / "rtl" / "cell_models.sv",
     ROOT / "rtl" / "cdc_logic.sv",
     ROOT / "tests" / "logic_tb.sv",
 ]
