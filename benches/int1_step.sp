@@ -5,9 +5,10 @@ int1_step: first-integrator step response, settling and capacitor exchange
 * XINT1 integrates 16 pF electrodes against trim code 31, the heaviest input
 * load. Its settling is read in samples 0 (b = 1) and 1 (b = 0) as the part
 * of the step that arrives after phase 2. Small differential steps (about
-* 8 mV at the output) are injected into the summing nodes in phase 1 of
-* sample 3 and late in phase 2 of sample 4, and common-mode steps into the
-* outputs in phase 1 of sample 5 and phase 2 of sample 6.
+* 8 mV at the output) are injected into the summing nodes 75 ns into phase 1
+* of sample 3, once its switching kicks have settled, and late in phase 2 of
+* sample 4, and common-mode steps into the outputs 75 ns into phase 1 of
+* sample 5 and in phase 2 of sample 6.
 * XINT1X has no input. Test capacitors set it to the largest state, y1a and
 * y1b 0.25 V either side of VDD/3, and its chopper is then toggled at the
 * start of 20 samples. Its gate voltages and the charge lost per exchange
@@ -70,15 +71,15 @@ XQR    vdd 0 y1ar y1br y2ar y2br ph1 ph2 lclk bqr ib3r vcm3r vqtr quantizer
 XSENR  e1r e2r vi sensor cs=16p
 
 * differential steps into the summing nodes, 0.1 pF and 1 V
-Vds    ds_src 0 pwl(0 0 {t0+3.1u} 0 {t0+3.101u} 1 {t0+4.8u} 1 {t0+4.801u} 0)
+Vds    ds_src 0 pwl(0 0 {t0+3.2u} 0 {t0+3.201u} 1 {t0+4.8u} 1 {t0+4.801u} 0)
 Rds    ds_src ds 50
-Vdsn   dsn_src 0 pwl(0 0 {t0+3.1u} 0 {t0+3.101u} -1 {t0+4.8u} -1 {t0+4.801u} 0)
+Vdsn   dsn_src 0 pwl(0 0 {t0+3.2u} 0 {t0+3.201u} -1 {t0+4.8u} -1 {t0+4.801u} 0)
 Rdsn   dsn_src dsn 50
 Cdsa   ds  sa 0.1p
 Cdsb   dsn sb 0.1p
 
 * common-mode steps into the outputs, 0.1 pF and 1 V
-Vcs    cs_src 0 pwl(0 0 {t0+5.1u} 0 {t0+5.101u} 1 {t0+6.8u} 1 {t0+6.801u} 0)
+Vcs    cs_src 0 pwl(0 0 {t0+5.2u} 0 {t0+5.201u} 1 {t0+6.8u} 1 {t0+6.801u} 0)
 Rcs    cs_src cs 50
 Ccsa   cs y1a 0.1p
 Ccsb   cs y1b 0.1p
@@ -133,10 +134,12 @@ Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
 * Settling at the end of phase 2
 * ----------------------------------------------------------------------------
 
+* The previous sample's phase 2 ends a few ns after t0, so the phase-2 reads
+* start their count 0.1 us later.
 .meas tran ys0  find v(ydiff) when v(ph1d)='vdd/2' fall=1 td={t0}
-.meas tran yp0  find v(ydiff) when v(ph2)='vdd/2'  fall=1 td={t0}
+.meas tran yp0  find v(ydiff) when v(ph2)='vdd/2'  fall=1 td={t0+0.1u}
 .meas tran ys1  find v(ydiff) when v(ph1d)='vdd/2' fall=2 td={t0}
-.meas tran yp1  find v(ydiff) when v(ph2)='vdd/2'  fall=2 td={t0}
+.meas tran yp1  find v(ydiff) when v(ph2)='vdd/2'  fall=2 td={t0+0.1u}
 .meas tran ys2  find v(ydiff) when v(ph1d)='vdd/2' fall=3 td={t0}
 .meas tran settle_b1_pct param='100*abs((ys1-yp0)/(ys1-ys0))'
 .meas tran settle_b0_pct param='100*abs((ys2-yp1)/(ys2-ys1))'
@@ -145,9 +148,9 @@ Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
 * Differential steps
 * ----------------------------------------------------------------------------
 
-.meas tran dp_before find v(dstep) at={t0+3.09u}
-.meas tran dp_max    max  v(dstep) from={t0+3.1u} to={t0+3.45u}
-.meas tran dp_min    min  v(dstep) from={t0+3.1u} to={t0+3.45u}
+.meas tran dp_before find v(dstep) at={t0+3.19u}
+.meas tran dp_max    max  v(dstep) from={t0+3.2u} to={t0+3.45u}
+.meas tran dp_min    min  v(dstep) from={t0+3.2u} to={t0+3.45u}
 .meas tran dp_final  find v(dstep) at={t0+3.47u}
 .meas tran dp_sign param='(dp_final-dp_before)/abs(dp_final-dp_before)'
 .meas tran dp_overshoot_pct param='100*max(0.5*(1+dp_sign)*(dp_max-dp_final)+0.5*(1-dp_sign)*(dp_final-dp_min),0)/abs(dp_final-dp_before)'
@@ -165,9 +168,9 @@ Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
 
 * The common-mode feedback takes the step back out, so the overshoot is read
 * against the peak excursion: how far the output swings past its start.
-.meas tran cp_before find v(cstep) at={t0+5.09u}
-.meas tran cp_max    max  v(cstep) from={t0+5.1u} to={t0+5.45u}
-.meas tran cp_min    min  v(cstep) from={t0+5.1u} to={t0+5.45u}
+.meas tran cp_before find v(cstep) at={t0+5.19u}
+.meas tran cp_max    max  v(cstep) from={t0+5.2u} to={t0+5.45u}
+.meas tran cp_min    min  v(cstep) from={t0+5.2u} to={t0+5.45u}
 .meas tran cp_overshoot_pct param='100*max(cp_before-cp_min,0)/abs(cp_max-cp_before)'
 
 .meas tran cq_before find v(cstep) at={t0+6.79u}

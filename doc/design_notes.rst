@@ -236,3 +236,33 @@ found no crossing, and the bench printed no figure instead of a failing one.
 The settling time is now the last time point out of band, so a core that
 never starts reads the whole run.
 
+3.6 int1 benches reading the wrong samples or beyond the window
+----------------------------------------------------------------
+
+With the logic in kit cells the int1 benches read samples whose place had
+moved with the lost ticks of 1.6. With the mixed view sample 0 starts at
+t0 = 19.5 us in every run, and a debug run of int1_gain at tt showed b = 1
+integrated in phase 2 of sample 0 (+0.416 V, settled to 0.4 mV at the
+summing nodes) and b = 0 in sample 1 (-0.136 V). Two reading faults
+remained. int1_step took the end of phase 2 from the first falling ph2
+after t0, but the previous sample's phase 2 ends a few ns after t0, so it
+read the last warm-up sample; its phase-2 reads now count from t0 + 0.1 us.
+int1_gain forced b = 1 in sample 0 and b = 0 after it, and read its last
+chord at y1a - y1b = -0.56 V at tt, 0.28 V per side and outside the
++-0.25 V window that the integrators keep for means of 0.15 to 0.85. That
+chord gave 55.5 dB against 66.4 and 66.6 dB for the other two. With the
+chord ended a sample earlier the run read 66.4 dB at tt and 69.0 dB at
+ss_cold, but at ff_hot the MIM corner makes each b = 0 sample three times
+larger and the outputs reached -1.28 V, where the gain read 12.4 dB. A fixed
+b pattern cannot hold the outputs in range at every corner, so the bench now
+closes the loop with the quantizer and takes the gain from the outputs that
+the modulator itself visits (int1_gain_post.py, cdc/gain.py).
+
+int1_step read 24 % overshoot (tt) for its phase-1 differential step. The
+step went in at t0 + 3.1 us, 25 ns before phase 1 opened, so the window held
+the phase-1 switching kicks of the stepped chain and of the reference chain,
+which sat 9 mV apart in state and recovered by different amounts. The step
+itself, after its feedthrough spike, settled to its final value in 25 ns
+without passing it. The differential and common-mode phase-1 steps now go in
+75 ns into phase 1, once the kicks have settled, as the deck describes.
+

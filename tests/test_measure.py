@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cdc import bitstream, power, records
+from cdc import bitstream, gain, power, records
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8
@@ -181,3 +181,76 @@ def test_logged_value():
         records.logged_value(CASES / "log_garbled.txt", "ideal_mean")
     with pytest.raises(records.RecordError):
         records.logged_value(CASES / "no_such_log.txt", "ideal_mean")
+
+
+# ----------------------------------------------------------------------------
+# Integrator gain from hold-phase reads
+# ----------------------------------------------------------------------------
+
+def loop_reads(low_gain, high_gain, offset=2e-4):
+    """Outputs that a loop visits, with a gain that steps at zero output."""
+    output = np.array([0.31, -0.12, 0.05, -0.27, 0.22, -0.04, 0.14, -0.19, 0.27, -0.33])
+    error = np.where(output < 0, -output / low_gain, -output / high_gain) + offset
+    return output, error
+
+
+@pytest.mark.parametrize("low, high", [(300.0, 3000.0), (3000.0, 300.0)])
+def test_chord_gains_find_the_weak_half(low, high):
+    output, error = loop_reads(low, high)
+    lower, upper = gain.chord_gains(output, error)
+    weaker = min(lower, upper)
+    # the middle third straddles zero, so a chord mixes both gains a little
+    assert min(low, high) * 0.9 < weaker < min(low, high) * 1.6
+    assert max(lower, upper) > 3 * weaker
+
+
+def test_chord_gains_ignore_offset_and_order():
+    output, error = loop_reads(2000.0, 2000.0)
+    reference = gain.chord_gains(output, error)
+    order = np.random.default_rng(3).permutation(len(output))
+    moved = gain.chord_gains(output[order], error[order] + 5e-3)
+    assert moved == pytest.approx(reference, rel=1e-9)
+    assert reference == pytest.approx((2000.0, 2000.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda output, error: (output[:5], error[:5]),
+    lambda output, error: (output, error[:-1]),
+    lambda output, error: (np.full_like(output, 0.1), error),
+    lambda output, error: (output, np.full_like(error, 1e-4)),
+    lambda output, error: (output, np.where(output > 0.3, np.nan, error)),
+])
+def test_chord_gains_reject_bad_reads(change):
+    output, error = loop_reads(2000.0, 2000.0)
+    with pytest.raises(gain.GainError):
+        gain.chord_gains(*change(output, error))
+
+
+def hold_record(samples=12, lag=3e-9):
+    """ph1d high from tick 0.5 to tick 2 of each sample, FRAME high in sample 0's
+    ticks 2 to 5, and an output that steps by sample in phase 2."""
+    step = 1e-9
+    start = 2e-6
+    time = np.arange(0, start + (samples + 1) * 1e-6, step)
+    position = (time - start) % 1e-6
+    index = np.floor((time - start) / 1e-6)
+    ph1d = np.where((position >= 125e-9 + lag) & (position < 500e-9 + lag), VDD, 0.0)
+    frame = np.where((time >= start + 0.5e-6) & (time < start + 1.5e-6), VDD, 0.0)
+    output = np.where(index >= 0, 0.01 * index + np.where(position >= 625e-9, 0.005, 0.0), 0.0)
+    return time, ph1d, frame, output, -output / 1000
+
+
+def test_hold_reads_start_after_sample_zero():
+    time, ph1d, frame, output, error = hold_record()
+    read_output, read_error = gain.hold_reads(time, ph1d, frame, output, error, VDD, 10)
+    assert read_output == pytest.approx(0.01 * np.arange(1, 11), abs=1e-9)
+    assert read_error == pytest.approx(-read_output / 1000)
+
+
+def test_hold_reads_fail_without_frame_or_samples():
+    time, ph1d, frame, output, error = hold_record()
+    with pytest.raises(gain.GainError):
+        gain.hold_reads(time, ph1d, np.zeros_like(frame), output, error, VDD, 10)
+    with pytest.raises(gain.GainError):
+        gain.hold_reads(time, ph1d, frame, output, error, VDD, 13)
+
