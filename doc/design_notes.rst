@@ -118,17 +118,32 @@ edge.
 1.8 Bitstream mean above the ideal (open)
 -----------------------------------------
 
-cdc_tt at tt read a mean of 0.565 over samples 100 to 299 against an ideal
-of 0.520, and the 8 pF modulator run at ss_cold read 0.595 against 0.497.
-Both are offsets toward more input charge, 0.18 pF at tt and 0.45 pF at
-ss_cold, larger than the 35 fF that the electrode switches and wires add to
-the pads. The int1 summing nodes sit at VDD/2, and the capacitor exchange
-switches are nMOS with their gates at VDD, so at ss_cold a positive kick of
-the summing node leaves them with less than a threshold of drive. A
-transfer that is slower for one sign of charge than for the other would give
-such an offset. This was not yet confirmed: the one run with the summing
-nodes moved to VDD/3 was voided by the upsets of 1.6, and both offset
-figures come from runs made with KLU.
+cdc_tt at tt reads a mean of 0.565 over samples 100 to 299 against an ideal
+of 0.520, both with the logic in kit cells and with the mixed view, so the
+lost ticks of 1.6 were not the cause. The modulator bench at tt reads
++0.024, +0.011 and +0.029 for its 4, 8 and 16 pF runs. All four fit one
+extra input capacitance of about 0.1 pF, within the +-0.015 that a plain
+mean over 200 samples carries from the first integrator's end states.
+
+A debug copy of int1_gain at tt, saving every time point, resolved the end
+of phase 1 to 10 ps. At
+ph1d falling the excitation switches open, the island switches close and
+the bottom plates start to move, all within about 0.2 ns. The high
+electrode then rises 17 mV above VDD and the low one falls to -0.17 V. The
+excitation switches' channel and overlap charge, and any overlap of an
+excitation switch with its island switch, add charge of the signal's sign
+to each electrode, which the chopper does not remove. By a hand estimate
+the excitation pMOS alone injects about 20 fC a transition, a fifth of the
+90 fC per electrode that a 0.1 pF offset needs.
+
+Delaying the island by about 2.5 ns made things worse. With the tops
+floating and only their wiring as load, the plates moved in under 1 ns
+and drove the tops to -0.52 V and +2.28 V before the island closed, so the
+change was reverted. A fix needs the plates to move after the island has
+closed, and the island to close after the excitation has opened: a third
+phase from the phase generator, or plate drivers that wait for the island.
+The 16 pF run of the modulator at tt has 0.001 of margin, and cdc_tt misses
+by 0.015.
 
 1.9 Logic view in long runs
 ---------------------------
@@ -148,6 +163,21 @@ wrapper carried more than 32 bits (33 stalled, 32 ran), so the generated
 wrapper splits the 36 outputs into two ports. The supply power that cdc_tt
 reads leaves out the logic core, whose own supply current the phases bench
 prints.
+
+With d_cosim's default output delay of 1 ns the view lost output events.
+Three of ten int1_gain mismatch samples at ss_cold missed a whole ph1d
+pulse, and the view alone, with resistors for drivers, lost one ph1d pulse
+in 40 us. With the delay set to 1 ps it lost none in 400 us (398 pulses of
+each phase), and tests/test_mixed_view.py holds a 100 us run to one pulse a
+sample. The cdc_tt, modulator and int1 figures of 1.8 and 3.6 came from the
+view before this fix.
+
+The 4 pF run of the modulator at ss_cold stopped at 148.19 us with "time
+reversal in Icarus Shim VPI": ngspice rejected a time point 0.56 ns after
+it had already advanced Icarus to it. d_cosim's irreversible flag is on by
+default and did not prevent it, and the other runs of that day (about
+2,000 us in all) ran through. The fault is ngspice's and repeats for the
+same deck; the run reports no value, and its row stays open.
 
 2. Blocks
 =========

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -93,8 +94,8 @@ def test_writer_rejects_path_with_space(kit_pins):
 # A short run in ngspice
 # ----------------------------------------------------------------------------
 
-def test_view_runs_and_releases_ready(tmp_path, kit_pins):
-    """READY rises half a tick after the second CLK edge that sees RST_N high."""
+def run_view(tmp_path, kit_pins, stop, control):
+    """The mixed view alone, with stand-in drivers, in one ngspice run."""
     wrapper = tmp_path / "cosim.sv"
     wrapper.write_text(mixed_netlist.build_wrapper())
     vvp = tmp_path / "logic.vvp"
@@ -116,17 +117,37 @@ Vlow   cal 0 0
 Vb     b 0 0
 XDUT   vdd 0 {ports.replace("trim_ld trim_in0 trim_in1 trim_in2 trim_in3 trim_in4", "cal cal cal cal cal cal")} cdc_logic
 Rload  ready 0 100k
-.tran 1n 3u
+Rph1d  ph1d 0 100k
+.tran 1n {stop} 0 20n
 .control
 run
-meas tran ready_at when v(ready)=0.9 rise=1
+{control}
 quit
 .endc
 .end
 """)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=60)
+    return subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+
+
+def test_view_runs_and_releases_ready(tmp_path, kit_pins):
+    """READY rises half a tick after the second CLK edge that sees RST_N high."""
+    done = run_view(tmp_path, kit_pins, "3u", "meas tran ready_at when v(ready)=0.9 rise=1")
     found = re.search(r"^ready_at\s*=\s*(\S+)", done.stdout, re.M)
     assert found, done.stdout[-2000:] + done.stderr[-2000:]
     # CLK rises at 1.25 and 1.5 us, and run_late follows on the 1.625 us fall
     assert float(found.group(1)) == pytest.approx(1.6255e-6, abs=3e-9)
+
+
+def test_view_keeps_every_phase_pulse(tmp_path, kit_pins):
+    """One ph1d pulse a sample over 100 us; d_cosim's default 1 ns output delay lost some."""
+    done = run_view(tmp_path, kit_pins, "100u", "wrdata ph1d.txt v(ph1d)")
+    record = tmp_path / "ph1d.txt"
+    assert record.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
+    data = np.loadtxt(record)
+    time, level = data[:, 0], data[:, 1] > 0.9
+    falls = time[1:][level[:-1] & ~level[1:]]
+    falls = falls[falls > 2e-6]
+    assert len(falls) == 98
+    assert np.diff(falls) == pytest.approx(1e-6, abs=2e-9)
+

@@ -18,31 +18,34 @@ No block is drawn yet.
 ## 1. Results
 
 The converter is not signed off. The figures below come from single-bench
-runs made with `signoff sim` while the design was in progress, each at the
-corner named, and not from a whole sign-off run. Every run in the table but
-the one marked "default solver" used the KLU solver, which was later found
-to upset flip-flops in the logic (doc/design_notes.rst, 1.6). Runs marked (a) also used the logic before the run flag was
-retimed (1.7). A figure
-that is not met, or a row without a valid figure, is listed in
-`signoff/pending` with its reason.
+runs made with `signoff sim` on the schematic, each at the corner named,
+with the logic in its mixed view (section 3) and KLU. A figure that is not
+met, or a row without a valid figure, is listed in `signoff/pending` with
+its reason.
 
 | Row | Figure | Limit | Bench, corner | Status |
 |---|---|---|---|---|
-| power | 427.1 uW | 750 uW | cdc_tt, tt (a) | met |
-| power_stretch | 427.1 uW | 400 uW | cdc_tt, tt (a) | stretch, missed |
-| function_tt | 0.045 | 0.03 | cdc_tt, tt (a) | not met |
-| function | 0.098 (8 pF run) | 0.03 | modulator, ss_cold (a) | not met, two of three runs void |
-| int1_gain | -28.8 dB, not a valid gain | 66 dB | int1_gain, tt, default solver | open |
-| int1_stability | 123 % | 10 % | int1_step, tt, default solver | not met |
-| int2_stability | 0.0057 %, 0.014 %, 0.00006 % | 10 % | int2_step, tt, ss_cold, ff_hot (a) | met |
-| quantizer | 1.28 ns | 100 ns | quantizer, ss_cold (a) | met |
-| bias_startup | 0.21 us, 0.36 us, 0.16 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met |
-| bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met |
+| power | 421.9 uW, logic core excluded | 750 uW | cdc_tt, tt | met |
+| power_stretch | 421.9 uW | 400 uW | cdc_tt, tt | stretch, missed |
+| function_tt | 0.0451 (0.565 against 0.520) | 0.03 | cdc_tt, tt | not met |
+| function | 0.0287 (16 pF run) | 0.03 | modulator, tt | met |
+| function | no value, one run stopped by d_cosim | 0.03 | modulator, ss_cold | not met |
+| function | @FF@ | 0.03 | modulator, ff_hot | @FFS@ |
+| int1_gain | 66.9 dB, 77.5 dB, 46.7 dB | 66 dB | int1_gain, tt, ss_cold, ff_hot | not met at ff_hot |
+| int1_gain_mismatch | @MM@ | 66 dB | int1_gain, ss_cold, 10 samples | @MMS@ |
+| int1_stability | 0.31 %, @S1@, @S2@ | 10 % | int1_step, tt, ss_cold, ff_hot | @SS@ |
+| int2_stability | 0.30 %, 0.25 %, 0.00006 % | 10 % | int2_step, tt, ss_cold, ff_hot | met |
+| quantizer | 1.28 ns | 100 ns | quantizer, ss_cold | met |
+| quantizer_mismatch | @QM@ | 100 ns | quantizer, ss_cold, 10 samples | @QMS@ |
+| bias_startup | 0.21 us, 0.36 us, 0.16 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met (earlier run) |
+| bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met (earlier run) |
 | agreement, noise, rejection, trim | | | model | not built |
 | logic_bench, logic_reset, flow rows | | | logic bench and flow | not built |
 
-The phase generator gives non-overlap gaps of at least 119.8 ns and a
-delayed-phase lag of at least 3.8 ns (phases, ss_cold, retimed logic).
+The bias runs hold no logic and predate the mixed view. power_uw leaves out
+the logic core, whose supply current the phases bench prints (@IDD@ at tt,
+kit cells). The phase generator gives non-overlap gaps of at least 119.8 ns
+and a delayed-phase lag of at least 3.8 ns (phases, ss_cold, kit cells).
 
 ## 2. Operation
 
@@ -97,8 +100,14 @@ Run the unit tests and the whole sign-off, then print the open items:
 
     make test
 
-`make` alone synthesises the logic to `build/logic/cdc_logic.spice`.
-`make diagram` redraws the block diagram.
+`make` alone synthesises the logic to `build/logic/cdc_logic.spice` in kit
+cells and writes its mixed view, `build/logic/cdc_logic_mixed.spice`, which
+runs the RTL in Icarus through ngspice's d_cosim (ivlng) and drives every
+output through a sky130_fd_sc_hd__buf_2 on transistors. The benches that
+hold the whole modulator use the mixed view, because the kit-cell flip-flops
+need time steps of about 2 ns (doc/design_notes.rst, 1.6 and 1.9); the
+phases bench runs the kit cells at every corner. `make diagram` redraws the
+block diagram.
 
 ## 4. Files
 
@@ -107,9 +116,9 @@ The repository is organised as follows.
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and cdc_core, which only wires them |
-| rtl/ | Phase generator and sequencer, synthesis script and SPICE writer |
+| rtl/ | Phase generator and sequencer, timed models of the kit cells it places, synthesis script, and the writers of its kit-cell netlist and mixed view |
 | benches/ | ngspice decks, and Python for the command bench and post-processing |
-| cdc/ | Measurement code: records, bitstream mean, CoI2 weights, supply power |
+| cdc/ | Measurement code: records, bitstream mean, CoI2 weights, supply power, integrator gain |
 | tests/ | pytest tests, Icarus bench, synthetic records in tests/cases/, planted faults |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Review table, design notes, block diagram |
@@ -117,19 +126,20 @@ The repository is organised as follows.
 ## 5. Bench times
 
 Each bench's wall time on one ngspice thread, from the single-bench runs of
-section 1 with up to seven other simulations on the machine, is listed below.
+section 1 with four to eight other simulations on the machine, is listed
+below.
 
 | Bench | Corner | Wall time |
 |---|---|---|
-| cdc_tt | tt | 63 min |
-| modulator (three runs in parallel) | ss_cold | 56 min |
-| int1_gain | tt | 22 min (KLU); 41 min CPU with the default solver |
-| int1_step | tt, ss_cold | 13 min, 16 min (KLU); 22 min CPU at tt with the default solver |
-| int2_step | tt, ss_cold, ff_hot | 8 to 9 min each |
-| quantizer | ss_cold | 16 min |
-| phases | each corner | 2.6 min |
+| cdc_tt | tt | 35 min |
+| modulator (three runs in parallel) | tt | 23 min |
+| int1_gain | tt | 6 min |
+| int1_step | tt | 10 min |
+| int2_step | each corner | 1 to 2 min |
+| quantizer | ss_cold | 6 min |
+| phases | tt | @PH@ |
 | bias_startup | each corner, with 10 samples | under 1 min |
 
-A whole `signoff run` therefore takes far longer than the 30 minutes that CI
-aims at, mainly because of the nine 221 us whole-circuit runs of the
-modulator bench and the mismatch samples of int1_gain and quantizer.
+A whole `signoff run` holds about 60 simulations, among them nine 221 us
+modulator runs and 20 mismatch samples of int1_gain and quantizer, so it
+takes about an hour on eight cores, twice the 30 minutes that CI aims at.
