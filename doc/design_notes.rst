@@ -167,10 +167,14 @@ prints.
 With d_cosim's default output delay of 1 ns the view lost output events.
 Three of ten int1_gain mismatch samples at ss_cold missed a whole ph1d
 pulse, and the view alone, with resistors for drivers, lost one ph1d pulse
-in 40 us. With the delay set to 1 ps it lost none in 400 us (398 pulses of
-each phase), and tests/test_mixed_view.py holds a 100 us run to one pulse a
-sample. The cdc_tt, modulator and int1 figures of 1.8 and 3.6 came from the
-view before this fix.
+in 40 us. At 1 ps it lost none in 400 us, but a sign-off run then stopped
+every int1_gain run on time reversals, 0.1 ns did the same in 12 us runs,
+and 10 ns gave neither in 12 us runs at tt and ss_cold nor in 400 us of the
+view alone (398 pulses of each phase). The view therefore delays every
+output by 10 ns behind its RTL event, which shifts all phases, plates,
+FRAME and BS alike against CLK. tests/test_mixed_view.py holds a 100 us run
+to one ph1d pulse a sample. The cdc_tt, modulator and int1 figures of 1.8
+and 3.6 came from the view with the 1 ns delay.
 
 The 4 pF run of the modulator at ss_cold stopped at 148.19 us with "time
 reversal in Icarus Shim VPI": ngspice rejected a time point 0.56 ns after

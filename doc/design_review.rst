@@ -108,4 +108,4 @@ present figures, some of them not yet valid, are given in the README.
        the trim code nearest its target residual at that corner. The 16 pF run
        takes Cr = +0.9 pF, because code 31 cannot reach 0.9 pF above a 16 pF
        pair at the low MIM corner.
-     - ``modulator`` at tt, ss_cold and ff_hot.
+     - ``modulator`` at tt, ss_cold and ff_hot, in every sign-off run.

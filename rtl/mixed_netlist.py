@@ -91,9 +91,10 @@ def build_spice(vvp, kit_pins):
     text.append("")
 
     text += wrap(["Acore", "["] + digital_in + ["]", "["] + digital_out + ["]", "null", "cdc_logic_rtl"])
-    # With d_cosim's default output delay of 1 ns, an output event was lost
-    # about every 40 us; 1 ps lost none in 400 us.
-    text.append(f'.model cdc_logic_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12')
+    # Every output follows its RTL event by 10 ns. At d_cosim's default 1 ns an
+    # output event was lost about every 40 us, and at 0.1 ns or less ngspice
+    # stopped on time reversals whenever it rejected a step.
+    text.append(f'.model cdc_logic_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10n')
     text.append("")
 
     text += wrap(["Aout", "["] + digital_out + ["]", "["] + driven + ["]", "cdc_logic_out"])

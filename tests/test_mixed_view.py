@@ -131,12 +131,13 @@ quit
 
 
 def test_view_runs_and_releases_ready(tmp_path, kit_pins):
-    """READY rises half a tick after the second CLK edge that sees RST_N high."""
+    """READY rises half a tick after the second CLK edge that sees RST_N high,
+    plus the view's 10 ns output delay."""
     done = run_view(tmp_path, kit_pins, "3u", "meas tran ready_at when v(ready)=0.9 rise=1")
     found = re.search(r"^ready_at\s*=\s*(\S+)", done.stdout, re.M)
     assert found, done.stdout[-2000:] + done.stderr[-2000:]
     # CLK rises at 1.25 and 1.5 us, and run_late follows on the 1.625 us fall
-    assert float(found.group(1)) == pytest.approx(1.6255e-6, abs=3e-9)
+    assert float(found.group(1)) == pytest.approx(1.6355e-6, abs=3e-9)
 
 
 def test_view_keeps_every_phase_pulse(tmp_path, kit_pins):
