@@ -19,9 +19,12 @@ No block is drawn yet.
 
 The converter is not signed off. The figures below come from single-bench
 runs made with `signoff sim` on the schematic, each at the corner named,
-with the logic in its mixed view (section 3) and KLU. A figure that is not
-met, or a row without a valid figure, is listed in `signoff/pending` with
-its reason.
+with KLU and the logic in its mixed view (section 3) at d_cosim's 1 ns
+output delay, which was later found to drop an output event now and then
+(doc/design_notes.rst, 1.9). Three int1_gain mismatch samples were voided
+that way. The other runs were not checked for lost events, and none has
+been repeated with the 10 ns delay that the view now uses. A figure that is not met, or a
+row without a valid figure, is listed in `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Bench, corner | Status |
 |---|---|---|---|---|
@@ -30,21 +33,21 @@ its reason.
 | function_tt | 0.0451 (0.565 against 0.520) | 0.03 | cdc_tt, tt | not met |
 | function | 0.0287 (16 pF run) | 0.03 | modulator, tt | met |
 | function | no value, one run stopped by d_cosim | 0.03 | modulator, ss_cold | not met |
-| function | @FF@ | 0.03 | modulator, ff_hot | @FFS@ |
+| function | not run as a single bench | 0.03 | modulator, ff_hot | open |
 | int1_gain | 66.9 dB, 77.5 dB, 46.7 dB | 66 dB | int1_gain, tt, ss_cold, ff_hot | not met at ff_hot |
-| int1_gain_mismatch | @MM@ | 66 dB | int1_gain, ss_cold, 10 samples | @MMS@ |
-| int1_stability | 0.31 %, @S1@, @S2@ | 10 % | int1_step, tt, ss_cold, ff_hot | @SS@ |
+| int1_gain_mismatch | 69.0 to 97.1 dB in 7 of 10 samples, 3 void | 66 dB | int1_gain, ss_cold, 10 samples | open |
+| int1_stability | 0.31 %, 0.24 %, 0.95 % | 10 % | int1_step, tt, ss_cold, ff_hot | met |
 | int2_stability | 0.30 %, 0.25 %, 0.00006 % | 10 % | int2_step, tt, ss_cold, ff_hot | met |
 | quantizer | 1.28 ns | 100 ns | quantizer, ss_cold | met |
-| quantizer_mismatch | @QM@ | 100 ns | quantizer, ss_cold, 10 samples | @QMS@ |
+| quantizer_mismatch | 1.34 ns (worst of 10) | 100 ns | quantizer, ss_cold, 10 samples | met |
 | bias_startup | 0.21 us, 0.36 us, 0.16 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met (earlier run) |
 | bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met (earlier run) |
 | agreement, noise, rejection, trim | | | model | not built |
 | logic_bench, logic_reset, flow rows | | | logic bench and flow | not built |
 
 The bias runs hold no logic and predate the mixed view. power_uw leaves out
-the logic core, whose supply current the phases bench prints (@IDD@ at tt,
-kit cells). The phase generator gives non-overlap gaps of at least 119.8 ns
+the logic core, whose supply current the phases bench prints (2.64 uA, or
+4.8 uW, at tt in kit cells). The phase generator gives non-overlap gaps of at least 119.8 ns
 and a delayed-phase lag of at least 3.8 ns (phases, ss_cold, kit cells).
 
 ## 2. Operation
@@ -137,7 +140,7 @@ below.
 | int1_step | tt | 10 min |
 | int2_step | each corner | 1 to 2 min |
 | quantizer | ss_cold | 6 min |
-| phases | tt | @PH@ |
+| phases | tt | 15 min (with 22 other runs) |
 | bias_startup | each corner, with 10 samples | under 1 min |
 
 A whole `signoff run` holds about 60 simulations, among them nine 221 us
