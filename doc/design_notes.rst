@@ -94,8 +94,9 @@ steps of about 2 ns, so the solver was not the cause.
 The logic alone at a 2 ns step already costs about 34 CPU-seconds a
 microsecond (phases, 4.6 us in 2.6 minutes), and sign-off holds about
 3,300 us of whole-circuit time. The long runs now
-use a mixed view of the logic (1.9), and the phases bench keeps the
-kit-cell netlist at every corner.
+use a mixed view of the logic (1.9). The phases bench keeps the kit-cell
+netlist, but no row reads it, so sign-off leaves it out and it runs with
+``signoff sim`` only.
 
 1.7 First sample set by a removal-time race
 --------------------------------------------
@@ -115,35 +116,34 @@ next edge of the flip-flops it holds. The benches also release RST_N between
 CLK edges, as the synchroniser's first stage would otherwise decide on an
 edge.
 
-1.8 Bitstream mean above the ideal (open)
------------------------------------------
+1.8 Bitstream mean above the ideal
+----------------------------------
 
-cdc_tt at tt reads a mean of 0.565 over samples 100 to 299 against an ideal
-of 0.520, both with the logic in kit cells and with the mixed view, so the
-lost ticks of 1.6 were not the cause. The modulator bench at tt reads
-+0.024, +0.011 and +0.029 for its 4, 8 and 16 pF runs. All four fit one
-extra input capacitance of about 0.1 pF, within the +-0.015 that a plain
-mean over 200 samples carries from the first integrator's end states.
+cdc_tt at tt read a mean of 0.565 over samples 100 to 299 against an ideal
+of 0.520 (0.045), both with the logic in kit cells and with the mixed view
+at d_cosim's 1 ns output delay, and the modulator bench at tt read +0.024,
++0.011 and +0.029 for its 4, 8 and 16 pF runs. With the view's output
+delay at 10 ns (1.9) the sign-off run of 2026-12-20 read 0.540 against
+0.520 (0.020) in cdc_tt and at most 0.024 in the modulator at tt, so the
+lost output events account for part of the first figure. All means still
+sit above the ideal, by about 0.08 pF of input charge in cdc_tt.
 
 A debug copy of int1_gain at tt, saving every time point, resolved the end
-of phase 1 to 10 ps. At
-ph1d falling the excitation switches open, the island switches close and
-the bottom plates start to move, all within about 0.2 ns. The high
-electrode then rises 17 mV above VDD and the low one falls to -0.17 V. The
-excitation switches' channel and overlap charge, and any overlap of an
-excitation switch with its island switch, add charge of the signal's sign
-to each electrode, which the chopper does not remove. By a hand estimate
-the excitation pMOS alone injects about 20 fC a transition, a fifth of the
-90 fC per electrode that a 0.1 pF offset needs.
+of phase 1 to 10 ps. At ph1d falling the excitation switches open, the
+island switches close and the bottom plates start to move, all within
+about 0.2 ns. The high electrode then rises 17 mV above VDD and the low one
+falls to -0.17 V. The excitation switches' channel and overlap charge, and
+any overlap of an excitation switch with its island switch, add charge of
+the signal's sign to each electrode, which the chopper does not remove. By
+a hand estimate the excitation pMOS alone injects about 20 fC a transition.
 
 Delaying the island by about 2.5 ns made things worse. With the tops
 floating and only their wiring as load, the plates moved in under 1 ns
 and drove the tops to -0.52 V and +2.28 V before the island closed, so the
-change was reverted. A fix needs the plates to move after the island has
-closed, and the island to close after the excitation has opened: a third
-phase from the phase generator, or plate drivers that wait for the island.
-The 16 pF run of the modulator at tt has 0.001 of margin, and cdc_tt misses
-by 0.015.
+change was reverted. A cleaner end of phase 1 needs the plates to move
+after the island has closed, and the island to close after the excitation
+has opened: a third phase from the phase generator, or plate drivers that
+wait for the island.
 
 1.9 Logic view in long runs
 ---------------------------
@@ -182,6 +182,19 @@ it had already advanced Icarus to it. d_cosim's irreversible flag is on by
 default and did not prevent it, and the other runs of that day (about
 2,000 us in all) ran through. The fault is ngspice's and repeats for the
 same deck; the run reports no value, and its row stays open.
+
+1.10 Modulator at ss_cold (open)
+--------------------------------
+
+The sign-off run of 2026-12-20 read the modulator at ss_cold at 0.980,
+0.640 and 0.365 for its 16, 8 and 4 pF runs against ideals of 0.677, 0.497
+and 0.289, while tt and ff_hot were within 0.024. The error grows with the
+electrode, so the 16 pF load at 1.62 V and -40 C, which the second review
+of the plan asked for, shows a real fault. int1_gain (75.9 dB) and int1_step
+(0.78 % overshoot) at ss_cold run int1 with the same 16 pF load and pass,
+but with the trim code at 31 rather than 19. The nMOS exchange and output
+chopper switches at the VDD/2 summing nodes and VDD/3 outputs have the least
+drive there, and the island reaches -0.17 V at tt; neither was traced yet.
 
 2. Blocks
 =========

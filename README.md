@@ -17,38 +17,38 @@ No block is drawn yet.
 
 ## 1. Results
 
-The converter is not signed off. The figures below come from single-bench
-runs made with `signoff sim` on the schematic, each at the corner named,
-with KLU and the logic in its mixed view (section 3) at d_cosim's 1 ns
-output delay, which was later found to drop an output event now and then
-(doc/design_notes.rst, 1.9). Three int1_gain mismatch samples were voided
-that way. The other runs were not checked for lost events, and none has
-been repeated with the 10 ns delay that the view now uses. A figure that is not met, or a
-row without a valid figure, is listed in `signoff/pending` with its reason.
+The converter is not signed off. The figures below come from one whole
+`signoff run signoff/cdc.toml` on a clean clone (2026-12-20), on the
+schematic, with KLU and the logic in its mixed view (section 3). It ended
+SIGNOFF FAIL only because two rows of `signoff/pending` had nothing failing
+under them (function_tt and the noise stretch row), which have since been
+removed. Every other row that is not met, or has no figure, is listed in
+`signoff/pending` with its reason.
 
 | Row | Figure | Limit | Bench, corner | Status |
 |---|---|---|---|---|
-| power | 421.9 uW, logic core excluded | 750 uW | cdc_tt, tt | met |
-| power_stretch | 421.9 uW | 400 uW | cdc_tt, tt | stretch, missed |
-| function_tt | 0.0451 (0.565 against 0.520) | 0.03 | cdc_tt, tt | not met |
-| function | 0.0287 (16 pF run) | 0.03 | modulator, tt | met |
-| function | no value, one run stopped by d_cosim | 0.03 | modulator, ss_cold | not met |
-| function | not run as a single bench | 0.03 | modulator, ff_hot | open |
-| int1_gain | 66.9 dB, 77.5 dB, 46.7 dB | 66 dB | int1_gain, tt, ss_cold, ff_hot | not met at ff_hot |
-| int1_gain_mismatch | 69.0 to 97.1 dB in 7 of 10 samples, 3 void | 66 dB | int1_gain, ss_cold, 10 samples | open |
-| int1_stability | 0.31 %, 0.24 %, 0.95 % | 10 % | int1_step, tt, ss_cold, ff_hot | met |
-| int2_stability | 0.30 %, 0.25 %, 0.00006 % | 10 % | int2_step, tt, ss_cold, ff_hot | met |
+| power | 423.1 uW, logic core excluded | 750 uW | cdc_tt, tt | met |
+| power_stretch | 423.1 uW | 400 uW | cdc_tt, tt | stretch, missed |
+| function_tt | 0.0201 (0.540 against 0.520) | 0.03 | cdc_tt, tt | met |
+| function | 0.0237, 0.303, 0.0115 | 0.03 | modulator, tt, ss_cold, ff_hot | not met at ss_cold |
+| int1_gain | 65.6 dB, 75.9 dB, 74.4 dB | 66 dB | int1_gain, tt, ss_cold, ff_hot | not met at tt |
+| int1_gain_mismatch | 67.2 dB (worst of 10) | 66 dB | int1_gain, ss_cold | met |
+| int1_stability | 0.31 %, 0.78 %, 0.96 % | 10 % | int1_step, tt, ss_cold, ff_hot | met |
+| int2_stability | 0.04 %, 0.31 %, 0.10 % | 10 % | int2_step, tt, ss_cold, ff_hot | met |
 | quantizer | 1.28 ns | 100 ns | quantizer, ss_cold | met |
-| quantizer_mismatch | 1.34 ns (worst of 10) | 100 ns | quantizer, ss_cold, 10 samples | met |
-| bias_startup | 0.21 us, 0.36 us, 0.16 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met (earlier run) |
-| bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met (earlier run) |
+| quantizer_mismatch | 1.34 ns (worst of 10) | 100 ns | quantizer, ss_cold | met |
+| bias_startup | 0.16 to 0.36 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met |
+| bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met |
 | agreement, noise, rejection, trim | | | model | not built |
 | logic_bench, logic_reset, flow rows | | | logic bench and flow | not built |
 
-The bias runs hold no logic and predate the mixed view. power_uw leaves out
-the logic core, whose supply current the phases bench prints (2.64 uA, or
-4.8 uW, at tt in kit cells). The phase generator gives non-overlap gaps of at least 119.8 ns
-and a delayed-phase lag of at least 3.8 ns (phases, ss_cold, kit cells).
+The planted fault (bias start-up device on the wrong gate line) failed
+bias_startup as intended. power_uw leaves out the logic core, whose supply
+current the phases bench prints (2.64 uA, or 4.8 uW, at tt in kit cells,
+from a single-bench run). The phase generator gives non-overlap gaps of at
+least 119.8 ns and a delayed-phase lag of at least 3.8 ns (phases, ss_cold,
+kit cells, an earlier single-bench run); sign-off does not run phases,
+because no row reads it.
 
 ## 2. Operation
 
@@ -109,7 +109,8 @@ runs the RTL in Icarus through ngspice's d_cosim (ivlng) and drives every
 output through a sky130_fd_sc_hd__buf_2 on transistors. The benches that
 hold the whole modulator use the mixed view, because the kit-cell flip-flops
 need time steps of about 2 ns (doc/design_notes.rst, 1.6 and 1.9); the
-phases bench runs the kit cells at every corner. `make diagram` redraws the
+phases bench runs the kit cells with `signoff sim`, because no row reads its
+figures and sign-off leaves it out. `make diagram` redraws the
 block diagram.
 
 ## 4. Files
@@ -128,21 +129,19 @@ The repository is organised as follows.
 
 ## 5. Bench times
 
-Each bench's wall time on one ngspice thread, from the single-bench runs of
-section 1 with four to eight other simulations on the machine, is listed
-below.
+Each bench's wall time in the sign-off run of section 1, with eight jobs on
+eight cores and each modulator job running three ngspice processes, is
+listed below.
 
-| Bench | Corner | Wall time |
+| Bench | Corners | Wall time |
 |---|---|---|
-| cdc_tt | tt | 35 min |
-| modulator (three runs in parallel) | tt | 23 min |
-| int1_gain | tt | 6 min |
-| int1_step | tt | 10 min |
-| int2_step | each corner | 1 to 2 min |
-| quantizer | ss_cold | 6 min |
-| phases | tt | 15 min (with 22 other runs) |
-| bias_startup | each corner, with 10 samples | under 1 min |
+| cdc_tt | tt | 54 min |
+| modulator (three runs in parallel) | each corner | 43 to 44 min |
+| int1_gain | each corner, 10 samples at ss_cold | about 11 min each |
+| int1_step | each corner | about 9 min |
+| quantizer | ss_cold, 10 samples | under 10 min each |
+| int2_step, bias_startup | each corner | under 2 min |
 
-A whole `signoff run` holds about 60 simulations, among them nine 221 us
-modulator runs and 20 mismatch samples of int1_gain and quantizer, so it
-takes about an hour on eight cores, twice the 30 minutes that CI aims at.
+The whole `signoff run` took 55 minutes and `.ci/run` about 57, against the
+30 minutes that CI aims at. cdc_tt and the nine modulator runs set the
+length.
