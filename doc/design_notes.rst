@@ -190,11 +190,21 @@ The sign-off run of 2026-12-20 read the modulator at ss_cold at 0.980,
 0.640 and 0.365 for its 16, 8 and 4 pF runs against ideals of 0.677, 0.497
 and 0.289, while tt and ff_hot were within 0.024. The error grows with the
 electrode, so the 16 pF load at 1.62 V and -40 C, which the second review
-of the plan asked for, shows a real fault. int1_gain (75.9 dB) and int1_step
-(0.78 % overshoot) at ss_cold run int1 with the same 16 pF load and pass,
-but with the trim code at 31 rather than 19. The nMOS exchange and output
-chopper switches at the VDD/2 summing nodes and VDD/3 outputs have the least
-drive there, and the island reaches -0.17 V at tt; neither was traced yet.
+of the plan asked for, shows a real fault.
+
+A debug copy of int1_gain with trim code 19 (the modulator's 16 pF code at
+ss_cold), saving the internal nodes, ran 12 samples at tt and at ss_cold.
+The difference between a b = 0 and a b = 1 sample, which should be
+2 Cfb VDD, was 6.3 pC at tt against 7.2 pC expected (88 %), but 3.75 pC
+at ss_cold against 7.2 pC (52 %), while the mean of the two samples was
+close to the input charge (1.7 against 1.55 pC). The feedback DAC therefore
+delivers about half its charge at ss_cold. Its plates, like those of C0
+and the large trim bits, are driven by fe_drvl, whose final stage is a
+0.5/1 um nMOS and a 1.25/1 um pMOS into about 2 pF, and at ss_cold such a
+stage cannot finish the swing within the 500 ns from ph1d falling to the
+end of phase 2. The drivers were made slow so that the island closes
+before the plates move (1.3). Stronger final stages, with the plates held
+until the island has closed (1.8), are the next step; neither was run yet.
 
 2. Blocks
 =========
