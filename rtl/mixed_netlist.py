@@ -12,11 +12,10 @@ so the switches see the edges of a kit cell at the corner's supply.
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from spice_netlist import INPUTS, KIT_CELLS, OUTPUTS, SUPPLY, TOP, NetlistError, read_kit_pins, wrap
+from spice_netlist import INPUTS, OUTPUTS, SUPPLY, TOP, NetlistError, default_cells, read_kit_pins, wrap
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 WRAPPER = "cdc_logic_cosim"
@@ -128,8 +127,7 @@ def main(argv=None):
     parser.add_argument("vvp", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("wrapper", type=Path)
-    parser.add_argument("--cells", type=Path,
-                        default=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS)
+    parser.add_argument("--cells", type=Path, default=default_cells())
     args = parser.parse_args(argv)
 
     try:

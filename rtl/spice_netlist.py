@@ -38,6 +38,11 @@ class NetlistError(Exception):
     pass
 
 
+def default_cells():
+    """The kit's cell netlist under PDK_ROOT."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+
+
 # ----------------------------------------------------------------------------
 # Kit pin order
 # ----------------------------------------------------------------------------
@@ -231,8 +236,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", type=Path)
     parser.add_argument("output", type=Path)
-    parser.add_argument("--cells", type=Path,
-                        default=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS)
+    parser.add_argument("--cells", type=Path, default=default_cells())
     args = parser.parse_args(argv)
 
     try:
