@@ -82,9 +82,8 @@ RB     b_src b 50
 * ----------------------------------------------------------------------------
 
 XDUT   vdd_logic 0 clk rst_n cal trim_ld trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 b
-+      ph1 ph2 ph1d ph2d lclk rst xa xb e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb
-+      bs frame trim0 trim1 trim2 trim3 trim4 ready
++      ph1 ph2 ph1d ph2d isl lclk rst xa xb e1u_n e1d e2u_n e2d
++      pa pb fa fb th bs frame trim0 trim1 trim2 trim3 trim4 ready
 +      cdc_logic
 
 * ----------------------------------------------------------------------------
@@ -125,26 +124,28 @@ XLXBb  0 xb load_sw24
 XLXBc  0 xb load_sw24
 XLXBd  0 xb load_sw24
 
-* excitation and DAC plate drivers
+* excitation, island and DAC plate drivers; each plate signal feeds the
+* gating stage of seven drivers (C0, Cu/2 and five trim bits)
 XLE1U  vdd 0 e1u_n load_buf
 XLE1D  vdd 0 e1d   load_buf
 XLE2U  vdd 0 e2u_n load_buf
 XLE2D  vdd 0 e2d   load_buf
-XLTCA  vdd 0 tca   load_buf
-XLTA0  vdd 0 ta0   load_drvs
-XLTA1  vdd 0 ta1   load_drvs
-XLTA2  vdd 0 ta2   load_drvs
-XLTA3  vdd 0 ta3   load_buf
-XLTA4  vdd 0 ta4   load_buf
-XLTHA  vdd 0 tha   load_drvs
+XLISL  vdd 0 isl   load_buf
+XLPA1  vdd 0 pa    load_buf
+XLPA2  vdd 0 pa    load_buf
+XLPA3  vdd 0 pa    load_drvs
+XLPA4  vdd 0 pa    load_drvs
+XLPA5  vdd 0 pa    load_drvs
+XLPA6  vdd 0 pa    load_drvs
+XLPA7  vdd 0 pa    load_drvs
+XLPB1  vdd 0 pb    load_buf
+XLPB2  vdd 0 pb    load_buf
+XLPB3  vdd 0 pb    load_drvs
+XLPB4  vdd 0 pb    load_drvs
+XLPB5  vdd 0 pb    load_drvs
+XLPB6  vdd 0 pb    load_drvs
+XLPB7  vdd 0 pb    load_drvs
 XLFA   vdd 0 fa    load_buf
-XLTCB  vdd 0 tcb   load_buf
-XLTB0  vdd 0 tb0   load_drvs
-XLTB1  vdd 0 tb1   load_drvs
-XLTB2  vdd 0 tb2   load_drvs
-XLTB3  vdd 0 tb3   load_buf
-XLTB4  vdd 0 tb4   load_buf
-XLTHB  vdd 0 thb   load_drvs
 XLFB   vdd 0 fb    load_buf
 
 * wire load (estimate)
@@ -210,13 +211,34 @@ CWFR   frame 0 50f
 .meas tran ph1_width_ns param='(p1_off - p1_on)*1e9'
 .meas tran ph2_width_ns param='(p2_off - p2_on)*1e9'
 
+* Gap sequence from phase 1 to phase 2, each signal at mid-supply
+.meas tran s1_ph1    when v(ph1)={0.5*vdd}  fall=1 td=2.9u
+.meas tran s2_ph1d   when v(ph1d)={0.5*vdd} fall=1 td=2.9u
+.meas tran s3_isl    when v(isl)={0.5*vdd}  rise=1 td=2.9u
+.meas tran s4_plate  when v(pa)={0.5*vdd}   fall=1 td=2.9u
+.meas tran s5_ph2    when v(ph2)={0.5*vdd}  rise=1 td=2.9u
+.meas tran step_ph1d_ns   param='(s2_ph1d - s1_ph1)*1e9'
+.meas tran step_island_ns param='(s3_isl - s2_ph1d)*1e9'
+.meas tran step_plate_ns  param='(s4_plate - s3_isl)*1e9'
+.meas tran step_ph2_ns    param='(s5_ph2 - s4_plate)*1e9'
+.meas tran min_step_ns    param='min(min(step_ph1d_ns, step_island_ns), step_plate_ns)'
+.meas tran sequence_ns    param='(s4_plate - s1_ph1)*1e9'
+
+* and back: the island opens after ph2d, the plates return after ph1d
+.meas tran r1_ph2d   when v(ph2d)={0.5*vdd} fall=1 td=3.4u
+.meas tran r2_isl    when v(isl)={0.5*vdd}  fall=1 td=3.4u
+.meas tran r3_ph1d   when v(ph1d)={0.5*vdd} rise=1 td=3.4u
+.meas tran r4_plate  when v(pa)={0.5*vdd}   rise=1 td=3.4u
+.meas tran step_island_open_ns  param='(r2_isl - r1_ph2d)*1e9'
+.meas tran step_plate_return_ns param='(r4_plate - r3_ph1d)*1e9'
+
 * supply current over one whole sample
 .meas tran idd_avg      avg i(VIDD) from=3u to=4u
 .meas tran idd_ua       param='idd_avg*1e6'
 
 .control
 set num_threads=1
-save v(ph1) v(ph2) v(ph1d) v(ph2d) i(VIDD)
+save v(ph1) v(ph2) v(ph1d) v(ph2d) v(isl) v(pa) i(VIDD)
 run
 * batch mode would run the analysis a second time without this
 quit

@@ -17,6 +17,7 @@ module cdc_logic (
     output logic ph2,
     output logic ph1d,
     output logic ph2d,
+    output logic isl,
     output logic lclk,
     output logic rst,
     output logic xa,
@@ -25,22 +26,11 @@ module cdc_logic (
     output logic e1d,
     output logic e2u_n,
     output logic e2d,
-    output logic tca,
-    output logic ta0,
-    output logic ta1,
-    output logic ta2,
-    output logic ta3,
-    output logic ta4,
-    output logic tha,
-    output logic tcb,
-    output logic tb0,
-    output logic tb1,
-    output logic tb2,
-    output logic tb3,
-    output logic tb4,
-    output logic thb,
+    output logic pa,
+    output logic pb,
     output logic fa,
     output logic fb,
+    output logic th,
     output logic bs,
     output logic frame,
     output logic trim0,
@@ -55,17 +45,20 @@ module cdc_logic (
   // Parameters
   // --------------------------------------------------------------------------
 
-  // clkdlybuf4s50_1 cells between a top-plate phase and its delayed copy,
-  // about 0.25 ns each at ff and 0.6 ns at ss_cold. dlygate4sd3_1 would be
-  // slower but must not be used, because ngspice rejects the model of its
-  // 0.42/0.5 um pMOS at ss and -40 C.
-  localparam int LAG         = 8;
+  // clkdlybuf4s50_1 cells in one step of the gap sequence, about 0.25 ns
+  // each at ff and 0.6 ns at ss_cold. dlygate4sd3_1 would be slower but must
+  // not be used, because ngspice rejects the model of its 0.42/0.5 um pMOS
+  // at ss and -40 C.
+  localparam int LAG = 10;
 
-  localparam int PERIOD_LEN  = 50;   // samples per chopper period
-  localparam int PERIODS     = 20;   // chopper periods per conversion
-  localparam int CHOP_TOGGLE = 24;   // position before each chopper change
-  localparam int WARMUP      = 16;   // samples between reset release and the first conversion
-  localparam int TRIM_RESET  = 16;
+  localparam int PERIOD_LEN    = 50;   // samples per chopper period
+  localparam int PERIODS       = 20;   // chopper periods per conversion
+  localparam int CHOP_POSITION = 25;   // first sample of each chopper half period
+  localparam int WARMUP        = 16;   // samples between reset release and the first conversion
+  localparam int TRIM_RESET    = 16;
+
+  // decision used in sample 0, whose latch fires on the reset state
+  localparam logic FIRST_BIT = 1'b0;
 
   // --------------------------------------------------------------------------
   // Reset release
@@ -97,7 +90,7 @@ module cdc_logic (
 
   always_ff @(posedge clk or negedge run_late)
     if (!run_late) tick <= 2'b00;
-    else      tick <= {tick[0], ~tick[1]};
+    else           tick <= {tick[0], ~tick[1]};
 
   wire decision_tick = (tick == 2'b01);
   wire last_tick     = (tick == 2'b10);
@@ -105,25 +98,21 @@ module cdc_logic (
   assign lclk = tick[0] | tick[1];
 
   // --------------------------------------------------------------------------
-  // Sample counters and chopper
+  // Sample counters
   // --------------------------------------------------------------------------
 
-  // The sample index is period * 50 + position. The chopper toggles as
-  // position 24 ends, so a conversion has blocks of 25, 19 x 50 and 25 samples.
-  logic [5:0] position;
-  logic [4:0] period;
-  logic       chop;
-  logic       chop_late;
-
-  // After reset the counters start WARMUP samples before the end of a
-  // conversion. The phases then run, and the integrators are reset in every
-  // phase 1, while both common-mode feedback loops settle. Until then nothing
-  // holds the integrator outputs, so the reset switches do not fight them.
+  // The sample index is period * 50 + position. After reset the counters
+  // start WARMUP samples before the end of a conversion. The phases then
+  // run, and the integrators are reset in every phase 1, while both
+  // common-mode feedback loops settle. Until then nothing holds the
+  // integrator outputs, so the reset switches do not fight them.
   localparam int START        = PERIOD_LEN * PERIODS - WARMUP;
   localparam int START_PERIOD = START / PERIOD_LEN;
   localparam int START_POS    = START % PERIOD_LEN;
 
-  logic warm;
+  logic [5:0] position;
+  logic [4:0] period;
+  logic       warm;
 
   wire wrap = (position == PERIOD_LEN - 1) && (period == PERIODS - 1);
 
@@ -131,7 +120,6 @@ module cdc_logic (
     if (!run_late) begin
       position <= 6'(START_POS);
       period   <= 5'(START_PERIOD);
-      chop     <= 1'b0;
       warm     <= 1'b1;
     end else if (last_tick) begin
       if (position == PERIOD_LEN - 1) begin
@@ -140,13 +128,8 @@ module cdc_logic (
       end else begin
         position <= position + 1'b1;
       end
-      if (position == CHOP_TOGGLE) chop <= ~chop;
       if (wrap) warm <= 1'b0;
     end
-
-  always_ff @(negedge clk or negedge run)
-    if (!run) chop_late <= 1'b0;
-    else      chop_late <= chop;
 
   wire first_sample = (position == '0) && (period == '0);
 
@@ -154,15 +137,13 @@ module cdc_logic (
   // Non-overlapping phases
   // --------------------------------------------------------------------------
 
-  // r1 is high in ticks 0 and 1, half is its copy half a tick later. Phase 1
-  // runs from tick 0.5 to tick 2 and phase 2 from tick 2.5 to tick 4, so the
-  // phases never overlap and the gaps are 125 ns at every corner. Each
-  // delayed phase follows its top-plate phase by LAG cells, for bottom-plate
-  // switching, which needs only an ordered edge.
+  // r1 is high in ticks 0 and 1, half_late is its copy half a tick later.
+  // Phase 1 runs from tick 0.5 to tick 2 and phase 2 from tick 2.5 to tick 4,
+  // so the gaps are 125 ns at every corner. ph1 also waits for run_late, so
+  // an asynchronous reset drops both phases at once and the delayed copies
+  // follow in order, and the first phase 1 after release starts at tick 0.5.
   logic r1;
   logic half_late;
-  logic [LAG:0] r1_chain;
-  logic [LAG:0] half_chain;
 
   assign r1 = ~tick[1];
 
@@ -170,29 +151,74 @@ module cdc_logic (
     if (!run) half_late <= 1'b1;
     else      half_late <= r1;
 
-  assign r1_chain[0]   = r1;
-  assign half_chain[0] = half_late;
-
-  for (genvar i = 0; i < LAG; i++) begin : delay
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 r1_stage   (.A(r1_chain[i]),   .X(r1_chain[i+1]));
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 half_stage (.A(half_chain[i]), .X(half_chain[i+1]));
-  end
-
-  (* keep *) sky130_fd_sc_hd__and2_2 ph1_gate  (.A(r1),            .B(half_late),       .X(ph1));
-  (* keep *) sky130_fd_sc_hd__nor2_2 ph2_gate  (.A(r1),            .B(half_late),       .Y(ph2));
-  (* keep *) sky130_fd_sc_hd__and2_2 ph1d_gate (.A(r1_chain[LAG]), .B(half_chain[LAG]), .X(ph1d));
-  (* keep *) sky130_fd_sc_hd__nor2_2 ph2d_gate (.A(r1_chain[LAG]), .B(half_chain[LAG]), .Y(ph2d));
+  (* keep *) sky130_fd_sc_hd__and3_2 ph1_gate (.A(r1), .B(half_late), .C(run_late), .X(ph1));
+  (* keep *) sky130_fd_sc_hd__nor2_2 ph2_gate (.A(r1), .B(half_late), .Y(ph2));
 
   // --------------------------------------------------------------------------
-  // Integrator reset and capacitor exchange
+  // Gap sequence
+  // --------------------------------------------------------------------------
+
+  // Each step follows the one before by LAG cells: ph1 opens the DAC top
+  // plates, ph1d the excitation, isl joins each electrode to its DAC top
+  // plates, pl moves the plates, and ph2 at tick 2.5 joins the island to the
+  // summing node. The island opens LAG cells after ph2d has fallen, and the
+  // plates return LAG cells after ph1d has risen, once the top plates are
+  // back on the tap.
+  logic [3*LAG:0] ph1_chain;
+  logic [LAG:0]   ph2_chain;
+  logic [2*LAG:0] island_chain;
+  logic           pl;
+
+  assign ph1_chain[0]    = ph1;
+  assign ph2_chain[0]    = ph2;
+  assign island_chain[0] = tick[1];
+
+  for (genvar i = 0; i < 3 * LAG; i++) begin : ph1_delay
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 stage (.A(ph1_chain[i]), .X(ph1_chain[i+1]));
+  end
+
+  for (genvar i = 0; i < LAG; i++) begin : ph2_delay
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 stage (.A(ph2_chain[i]), .X(ph2_chain[i+1]));
+  end
+
+  for (genvar i = 0; i < 2 * LAG; i++) begin : island_delay
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 stage (.A(island_chain[i]), .X(island_chain[i+1]));
+  end
+
+  assign ph1d = ph1_chain[LAG];
+  assign ph2d = ph2_chain[LAG];
+  assign isl  = island_chain[2*LAG];
+  assign pl   = ~ph1_chain[3*LAG];
+
+  // --------------------------------------------------------------------------
+  // Chopper and capacitor exchange
+  // --------------------------------------------------------------------------
+
+  // The chopper moves at tick 0.5 of samples 25, 75 ... 975, as phase 1
+  // starts and after ph2d has fallen, so a conversion has blocks of 25,
+  // 19 x 50 and 25 samples. The exchange follows LAG cells into phase 1,
+  // and its pairs break before they make by LAG cells more.
+  logic           chop;
+  logic [2*LAG:0] chop_chain;
+
+  always_ff @(negedge clk or negedge run_late)
+    if (!run_late)                                       chop <= 1'b0;
+    else if (tick == 2'b00 && position == CHOP_POSITION) chop <= ~chop;
+
+  assign chop_chain[0] = chop;
+
+  for (genvar i = 0; i < 2 * LAG; i++) begin : chop_delay
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 stage (.A(chop_chain[i]), .X(chop_chain[i+1]));
+  end
+
+  (* keep *) sky130_fd_sc_hd__nor2_2 xa_gate (.A(chop_chain[LAG]), .B(chop_chain[2*LAG]), .Y(xa));
+  (* keep *) sky130_fd_sc_hd__and2_2 xb_gate (.A(chop_chain[LAG]), .B(chop_chain[2*LAG]), .X(xb));
+
+  // --------------------------------------------------------------------------
+  // Integrator reset
   // --------------------------------------------------------------------------
 
   assign rst = run_late & ph1 & (first_sample | warm);
-
-  // chop_late follows chop half a tick later, so the old pair opens 125 ns
-  // before the new pair closes
-  assign xa = ~chop & ~chop_late;
-  assign xb =  chop &  chop_late;
 
   // --------------------------------------------------------------------------
   // Electrode excitation
@@ -204,74 +230,64 @@ module cdc_logic (
   assign e2d   =   ph1d & ~chop;
 
   // --------------------------------------------------------------------------
+  // Decision
+  // --------------------------------------------------------------------------
+
+  // The decision is registered with FRAME at the start of tick 2, long after
+  // the latch has fired, and holds until the next one, so the feedback plate
+  // sees one value for its whole move and BS reports exactly the bit that
+  // was fed back. Sample 0 and the warm-up samples are decided on a reset
+  // state, so they take FIRST_BIT instead.
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late) begin
+      bs    <= FIRST_BIT;
+      frame <= 1'b0;
+    end else if (decision_tick) begin
+      bs    <= (first_sample | warm) ? FIRST_BIT : b;
+      frame <= first_sample;
+    end
+
+  // --------------------------------------------------------------------------
   // DAC bottom plates
   // --------------------------------------------------------------------------
 
-  // The plates take their phase-2 level as ph1d falls and return to their
-  // phase-1 level as ph1d rises. In between, the front end first joins each
-  // electrode to its DAC top plates, so that their large opposite charges
-  // cancel before ph2 puts the pair on the summing node, and ph1 has put the
-  // top plates back on vcm before the plates move again. In phase 2 the mux
-  // takes chop_plate, which still holds the finishing sample's state after
-  // chop has moved at the tick-0 edge.
-  logic plate_a;
-  logic plate_b;
+  // In phase 1 the A-side plates sit at ~chop, in step 4 they move to
+  // chop_plate, a copy of chop taken at tick 1, which holds until pl falls
+  // in the next sample although chop moves at its tick 0.5. The feedback
+  // plates follow only when the decision (bs) asks for it.
   logic chop_plate;
 
   always_ff @(posedge clk or negedge run_late)
     if (!run_late)          chop_plate <= 1'b0;
     else if (tick == 2'b00) chop_plate <= chop;
 
-  (* keep *) sky130_fd_sc_hd__mux2_1 plate_mux (.A0(chop_plate), .A1(~chop), .S(ph1d), .X(plate_a));
+  // While pl is high both mux inputs A1 hold still, and chop, which moves
+  // at tick 0.5 inside that window, reaches the plates only through A0.
+  wire feedback_late = ~(chop_plate ^ bs);
 
-  assign plate_b = ~plate_a;
+  (* keep *) sky130_fd_sc_hd__mux2_1 plate_mux    (.A0(~chop), .A1(chop_plate),    .S(pl), .X(pa));
+  (* keep *) sky130_fd_sc_hd__mux2_1 feedback_mux (.A0(~chop), .A1(feedback_late), .S(pl), .X(fa));
+
+  assign pb = ~pa;
+  assign fb = ~fa;
 
   // --------------------------------------------------------------------------
   // Trim code
   // --------------------------------------------------------------------------
 
   // cal is kept for the trim search, which is not built yet, so it is unused
-  // here and half stays set.
+  // here and the Cu/2 cell stays in. The front end gates each static trim
+  // bit with pa and pb in its drivers. A new code is taken in tick 0, while
+  // the top plates sit on the tap.
   logic [4:0] code;
-  logic       half;
 
-  // A new code reaches the plates at the start of tick 1, while the top
-  // plates sit on vcm. Before the first sample tick stays at 0, so a code
-  // presented with TRIM_LD while RST_N is released is in use from sample 0.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                             code <= 5'(TRIM_RESET);
-    else if (trim_ld && tick == 2'b00)      code <= {trim_in4, trim_in3, trim_in2, trim_in1, trim_in0};
+    if (!rst_n)                        code <= 5'(TRIM_RESET);
+    else if (trim_ld && tick == 2'b00) code <= {trim_in4, trim_in3, trim_in2, trim_in1, trim_in0};
 
-  assign half  = 1'b1;
+  assign th    = 1'b1;
   assign ready = run_late;
 
   assign {trim4, trim3, trim2, trim1, trim0} = code;
-
-  assign tca = plate_a;
-  assign tcb = plate_b;
-  assign tha = half & plate_a;
-  assign thb = half & plate_b;
-  assign {ta4, ta3, ta2, ta1, ta0} = code & {5{plate_a}};
-  assign {tb4, tb3, tb2, tb1, tb0} = code & {5{plate_b}};
-
-  // --------------------------------------------------------------------------
-  // Feedback DAC
-  // --------------------------------------------------------------------------
-
-  assign fa = ~(b ^ plate_a);
-  assign fb =   b ^ plate_a;
-
-  // --------------------------------------------------------------------------
-  // Bitstream output
-  // --------------------------------------------------------------------------
-
-  always_ff @(posedge clk or negedge run_late)
-    if (!run_late) begin
-      bs    <= 1'b0;
-      frame <= 1'b0;
-    end else if (decision_tick) begin
-      bs    <= b;
-      frame <= first_sample;
-    end
 
 endmodule

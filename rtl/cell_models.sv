@@ -19,6 +19,10 @@ module sky130_fd_sc_hd__and2_2 (input A, input B, output X);
   assign #0.12 X = A & B;
 endmodule
 
+module sky130_fd_sc_hd__and3_2 (input A, input B, input C, output X);
+  assign #0.14 X = A & B & C;
+endmodule
+
 module sky130_fd_sc_hd__mux2_1 (input A0, input A1, input S, output X);
   assign #0.15 X = S ? A1 : A0;
 endmodule

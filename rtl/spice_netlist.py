@@ -22,9 +22,8 @@ TOP = "cdc_logic"
 INPUTS = "clk rst_n cal trim_ld trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 b".split()
 
 OUTPUTS = (
-    "ph1 ph2 ph1d ph2d lclk rst xa xb e1u_n e1d e2u_n e2d "
-    "tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb "
-    "bs frame trim0 trim1 trim2 trim3 trim4 ready"
+    "ph1 ph2 ph1d ph2d isl lclk rst xa xb e1u_n e1d e2u_n e2d "
+    "pa pb fa fb th bs frame trim0 trim1 trim2 trim3 trim4 ready"
 ).split()
 
 PORTS = INPUTS + OUTPUTS

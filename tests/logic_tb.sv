@@ -32,33 +32,29 @@ module logic_tb;
   logic [4:0] trim_in = 5'd0;
   logic b = 1'b0;
 
-  wire ph1, ph2, ph1d, ph2d, lclk, rst, xa, xb;
+  wire ph1, ph2, ph1d, ph2d, isl, lclk, rst, xa, xb;
   wire e1u_n, e1d, e2u_n, e2d;
-  wire tca, ta0, ta1, ta2, ta3, ta4, tha, tcb, tb0, tb1, tb2, tb3, tb4, thb, fa, fb;
+  wire pa, pb, fa, fb, th;
   wire bs, frame, trim0, trim1, trim2, trim3, trim4, ready;
 
   cdc_logic dut (
       .clk(clk), .rst_n(rst_n), .cal(cal), .trim_ld(trim_ld),
       .trim_in0(trim_in[0]), .trim_in1(trim_in[1]), .trim_in2(trim_in[2]),
       .trim_in3(trim_in[3]), .trim_in4(trim_in[4]), .b(b),
-      .ph1(ph1), .ph2(ph2), .ph1d(ph1d), .ph2d(ph2d), .lclk(lclk), .rst(rst),
+      .ph1(ph1), .ph2(ph2), .ph1d(ph1d), .ph2d(ph2d), .isl(isl), .lclk(lclk), .rst(rst),
       .xa(xa), .xb(xb), .e1u_n(e1u_n), .e1d(e1d), .e2u_n(e2u_n), .e2d(e2d),
-      .tca(tca), .ta0(ta0), .ta1(ta1), .ta2(ta2), .ta3(ta3), .ta4(ta4), .tha(tha),
-      .tcb(tcb), .tb0(tb0), .tb1(tb1), .tb2(tb2), .tb3(tb3), .tb4(tb4), .thb(thb),
-      .fa(fa), .fb(fb), .bs(bs), .frame(frame),
+      .pa(pa), .pb(pb), .fa(fa), .fb(fb), .th(th), .bs(bs), .frame(frame),
       .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .trim4(trim4),
       .ready(ready));
 
   wire [4:0] trim = {trim4, trim3, trim2, trim1, trim0};
-  wire [4:0] ta   = {ta4, ta3, ta2, ta1, ta0};
-  wire [4:0] tb   = {tb4, tb3, tb2, tb1, tb0};
 
-  wire [35:0] outputs = {ph1, ph2, ph1d, ph2d, lclk, rst, xa, xb, e1u_n, e1d, e2u_n, e2d,
-                         tca, ta, tha, tcb, tb, thb, fa, fb, bs, frame, trim, ready};
+  wire [25:0] outputs = {ph1, ph2, ph1d, ph2d, isl, lclk, rst, xa, xb, e1u_n, e1d, e2u_n, e2d,
+                         pa, pb, fa, fb, th, bs, frame, trim, ready};
 
-  function automatic int unknown_count(logic [35:0] value);
+  function automatic int unknown_count(logic [25:0] value);
     unknown_count = 0;
-    for (int i = 0; i < 36; i++)
+    for (int i = 0; i < 26; i++)
       if (value[i] !== 1'b0 && value[i] !== 1'b1) unknown_count++;
   endfunction
 
@@ -92,20 +88,37 @@ module logic_tb;
   always @(negedge clk) begin
     #(TICK_NS / 8);
     if (recording)
-      $display("T %b%b%b%b %b %b %b%b %b%b%b%b %b %b %b %b %b %b %b %b %b %b %b",
-               ph1, ph2, ph1d, ph2d, lclk, rst, xa, xb, e1u_n, e1d, e2u_n, e2d,
-               b, tca, tcb, tha, thb, ta, tb, fa, fb, trim, ready);
+      $display("T %b%b%b%b %b %b %b %b%b %b%b%b%b %b %b %b %b %b %b %b %b %b",
+               ph1, ph2, ph1d, ph2d, isl, lclk, rst, xa, xb, e1u_n, e1d, e2u_n, e2d,
+               b, bs, pa, pb, fa, fb, th, trim, ready);
   end
 
-  // every phase, reset and exchange edge, with its time
-  always @(ph1 or ph2 or ph1d or ph2d or rst)
-    if (recording) $display("P %0.3f %b%b%b%b %b", $realtime, ph1, ph2, ph1d, ph2d, rst);
+  // every phase, island, reset and exchange edge, with its time
+  always @(ph1 or ph2 or ph1d or ph2d or isl or rst)
+    if (recording) $display("P %0.3f %b%b%b%b %b %b", $realtime, ph1, ph2, ph1d, ph2d, isl, rst);
 
   always @(xa or xb)
     if (recording) $display("X %0.3f %b%b", $realtime, xa, xb);
 
-  always @(tca or e1u_n or e1d or e2u_n or e2d)
-    if (recording) $display("L %0.3f %b %b%b%b%b", $realtime, tca, e1u_n, e1d, e2u_n, e2d);
+  always @(pa or fa or e1u_n or e1d or e2u_n or e2d)
+    if (recording) $display("L %0.3f %b%b %b%b%b%b", $realtime, pa, fa, e1u_n, e1d, e2u_n, e2d);
+
+  // --------------------------------------------------------------------------
+  // Asynchronous reset in mid-run
+  // --------------------------------------------------------------------------
+
+  real reset_at_ns;
+  real reset_ns;
+
+  initial
+    if ($value$plusargs("reset_at=%f", reset_at_ns)) begin
+      if (!$value$plusargs("reset_ns=%f", reset_ns)) reset_ns = 600.0;
+      wait (recording);
+      #(reset_at_ns);
+      rst_n = 1'b0;
+      #(reset_ns);
+      rst_n = 1'b1;
+    end
 
   // --------------------------------------------------------------------------
   // Sequence
@@ -133,8 +146,9 @@ module logic_tb;
     rst_n = 1'b1;
     @(posedge clk);
     #1 recording = 1'b1;
-    $display("P %0.3f %b%b%b%b %b", $realtime, ph1, ph2, ph1d, ph2d, rst);
+    $display("P %0.3f %b%b%b%b %b %b", $realtime, ph1, ph2, ph1d, ph2d, isl, rst);
     $display("X %0.3f %b%b", $realtime, xa, xb);
+    $display("L %0.3f %b%b %b%b%b%b", $realtime, pa, fa, e1u_n, e1d, e2u_n, e2d);
 
     if (trim_sample >= 0) begin
       repeat (4 * trim_sample) @(posedge clk);

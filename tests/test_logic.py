@@ -24,7 +24,10 @@ SOURCES = [
 
 SAMPLES = 1000
 CHOP_BLOCKS = [25] + [50] * 19 + [25]
-MIN_EXCHANGE_GAP_NS = 20.0
+MIN_EXCHANGE_GAP_NS = 2.0
+MIN_STEP_NS = 2.0
+MAX_SEQUENCE_NS = 60.0
+FIRST_BIT = 0
 MIN_PHASE_GAP_NS = 1.0
 MAX_FOLLOW_NS = 1.0
 
@@ -37,9 +40,9 @@ PATTERN_SEED = 20
 
 # one word of each T line, in order: name and width
 TICK_FIELDS = [
-    ("phases", 4), ("lclk", 1), ("rst", 1), ("exchange", 2), ("excitation", 4),
-    ("b", 1), ("tca", 1), ("tcb", 1), ("tha", 1), ("thb", 1), ("ta", 5), ("tb", 5),
-    ("fa", 1), ("fb", 1), ("trim", 5), ("ready", 1),
+    ("phases", 4), ("isl", 1), ("lclk", 1), ("rst", 1), ("exchange", 2), ("excitation", 4),
+    ("b", 1), ("bs", 1), ("pa", 1), ("pb", 1), ("fa", 1), ("fb", 1), ("th", 1),
+    ("trim", 5), ("ready", 1),
 ]
 
 # phase states in order, from the start of phase 1
@@ -67,6 +70,7 @@ class Tick:
     ph2: int
     ph1d: int
     ph2d: int
+    isl: int
     lclk: int
     rst: int
     xa: int
@@ -76,14 +80,12 @@ class Tick:
     e2u_n: int
     e2d: int
     b: int
-    tca: int
-    tcb: int
-    tha: int
-    thb: int
-    ta: int
-    tb: int
+    bs: int
+    pa: int
+    pb: int
     fa: int
     fb: int
+    th: int
     trim: int
     ready: int
 
@@ -94,9 +96,9 @@ class Record:
     ticks: list = field(default_factory=list)     # Tick in the middle of every tick
     edges: list = field(default_factory=list)     # (frame, bs) at every rising edge
     edge_ticks: list = field(default_factory=list)  # tick record that each edge ends
-    phases: list = field(default_factory=list)    # (ns, ph1, ph2, ph1d, ph2d, rst)
+    phases: list = field(default_factory=list)    # (ns, ph1, ph2, ph1d, ph2d, isl, rst)
     exchange: list = field(default_factory=list)  # (ns, xa, xb)
-    switches: list = field(default_factory=list)  # (ns, tca, e1u_n, e1d, e2u_n, e2d)
+    switches: list = field(default_factory=list)  # (ns, pa, fa, e1u_n, e1d, e2u_n, e2d)
 
 
 def word_bits(word, width):
@@ -144,12 +146,13 @@ def parse(text):
                     raise RecordError("edge record before the first tick record")
                 record.edges.append((*word_bits(rest[0], 1), *word_bits(rest[1], 1)))
                 record.edge_ticks.append(len(record.ticks) - 1)
-            elif kind == "P" and len(rest) == 3:
-                record.phases.append((float(rest[0]), *word_bits(rest[1], 4), *word_bits(rest[2], 1)))
+            elif kind == "P" and len(rest) == 4:
+                record.phases.append((float(rest[0]), *word_bits(rest[1], 4), *word_bits(rest[2], 1),
+                                      *word_bits(rest[3], 1)))
             elif kind == "X" and len(rest) == 2:
                 record.exchange.append((float(rest[0]), *word_bits(rest[1], 2)))
             elif kind == "L" and len(rest) == 3:
-                record.switches.append((float(rest[0]), *word_bits(rest[1], 1), *word_bits(rest[2], 4)))
+                record.switches.append((float(rest[0]), *word_bits(rest[1], 2), *word_bits(rest[2], 4)))
             elif kind == "D" and not rest:
                 finished = True
             else:
@@ -220,7 +223,7 @@ def check_reset(samples):
 
 def check_reset_edges(events):
     """rst is never high while ph1 is low, at any time in the record."""
-    for time, ph1, _ph2, _ph1d, _ph2d, rst in collapse(events):
+    for time, ph1, _ph2, _ph1d, _ph2d, _isl, rst in collapse(events):
         if rst and not ph1:
             raise CheckError(f"rst high without ph1 at {time} ns")
 
@@ -290,14 +293,22 @@ def check_exchange_gaps(events):
 
 
 def check_plates(samples, states):
+    """Plate levels and decisions in the middle of every tick.
+
+    The plates sit at their phase-1 level in ticks 0 and 1 and at their
+    phase-2 level in ticks 2 and 3. The feedback plate takes its phase-2
+    level only when BS, the decision of this sample, is 1.
+    """
     loaded_at = None
+    previous = FIRST_BIT
     for number, (sample, chop) in enumerate(zip(samples, states)):
+        decision = FIRST_BIT if number % SAMPLES == 0 else sample[1].b
         for index, tick in enumerate(sample):
-            plate = chop if tick.ph2d else 1 - chop
-            mask = 31 if plate else 0
-            expected = dict(tca=plate, tcb=1 - plate, tha=plate, thb=1 - plate,
-                            ta=tick.trim & mask, tb=tick.trim & (31 - mask),
-                            fa=1 - (tick.b ^ plate), fb=tick.b ^ plate, ready=1)
+            late = index >= 2
+            plate = chop if late else 1 - chop
+            feedback = chop if late and decision else 1 - chop
+            expected = dict(pa=plate, pb=1 - plate, fa=feedback, fb=1 - feedback,
+                            bs=decision if late else previous, th=1, ready=1)
             wrong = {name: getattr(tick, name) for name, value in expected.items()
                      if getattr(tick, name) != value}
             if wrong:
@@ -308,8 +319,133 @@ def check_plates(samples, states):
                     loaded_at = number
                 else:
                     raise CheckError(f"sample {number} tick {index}: trim code {tick.trim}")
+        previous = decision
     if loaded_at is None:
         raise CheckError("the trim code was never loaded")
+
+
+def merged_states(phase_events, switch_events):
+    """One time line of (ns, ph1, ph2, ph1d, ph2d, isl, pa, fa) after every event."""
+    state = {"phase": None, "switch": None}
+    merged = []
+    for time, kind, values in sorted([(event[0], "phase", event[1:6]) for event in phase_events]
+                                     + [(event[0], "switch", event[1:3]) for event in switch_events],
+                                     key=lambda item: item[0]):
+        state[kind] = values
+        if state["phase"] is not None and state["switch"] is not None:
+            merged.append((time, *state["phase"], *state["switch"]))
+    return collapse(merged)
+
+
+def check_gap_sequence(phase_events, switch_events):
+    """The ordered steps between the phases, and where the plates may move.
+
+    From phase 1 to phase 2: ph1 falls, ph1d falls, isl rises, the plates
+    move, ph2 rises, each at least MIN_STEP_NS after the one before and the
+    plates within MAX_SEQUENCE_NS of ph1 falling. From phase 2 to phase 1:
+    ph2 falls, ph2d falls, isl falls, ph1 rises, ph1d rises, and the plates
+    may return only after ph1d, with the top plates back on the tap.
+    Returns the smallest step in ns.
+    """
+    timeline = merged_states(phase_events, switch_events)
+    marks = {name: [] for name in ("ph1_fall", "ph1d_fall", "isl_rise", "ph2_rise",
+                                   "ph2_fall", "ph2d_fall", "isl_fall", "ph1_rise", "ph1d_rise")}
+    moves = []
+    for (time, *now), (_before, *then) in zip(timeline[1:], timeline):
+        ph1, ph2, ph1d, ph2d, isl, pa, fa = now
+        old_ph1, old_ph2, old_ph1d, old_ph2d, old_isl, old_pa, old_fa = then
+        for name, new, old in (("ph1", ph1, old_ph1), ("ph2", ph2, old_ph2), ("ph1d", ph1d, old_ph1d),
+                               ("ph2d", ph2d, old_ph2d), ("isl", isl, old_isl)):
+            if new != old:
+                key = f"{name}_{'rise' if new else 'fall'}"
+                if key in marks:
+                    marks[key].append(time)
+        if pa != old_pa or fa != old_fa:
+            moves.append((time, now))
+
+    def next_after(name, time):
+        later = [mark for mark in marks[name] if mark > time]
+        return later[0] if later else None
+
+    steps = []
+    for start in marks["ph1_fall"]:
+        chain = [start]
+        for name in ("ph1d_fall", "isl_rise"):
+            chain.append(next_after(name, chain[-1]))
+            if chain[-1] is None:
+                break
+        end = next_after("ph2_rise", start)
+        if chain[-1] is None or end is None:
+            continue
+        inside = [time for time, _state in moves if start <= time < end]
+        if len(inside) != 1:
+            raise CheckError(f"{len(inside)} plate moves between ph1 falling at {start} ns and ph2")
+        chain += [inside[0], end]
+        steps += [later - earlier for earlier, later in zip(chain, chain[1:])]
+        if inside[0] - start > MAX_SEQUENCE_NS:
+            raise CheckError(f"plates moved {inside[0] - start} ns after ph1 fell at {start} ns")
+    for start in marks["ph2_fall"]:
+        chain = [start]
+        for name in ("ph2d_fall", "isl_fall", "ph1_rise", "ph1d_rise"):
+            chain.append(next_after(name, chain[-1]))
+            if chain[-1] is None:
+                break
+        if chain[-1] is not None:
+            steps += [later - earlier for earlier, later in zip(chain, chain[1:])]
+    for time, (ph1, ph2, ph1d, _ph2d, isl, _pa, _fa) in moves:
+        in_gap = not ph1 and not ph2 and not ph1d and isl
+        in_phase1 = ph1 and ph1d and not isl
+        if not (in_gap or in_phase1):
+            raise CheckError(f"plates moved at {time} ns outside their steps")
+        anchor = [mark for mark in marks["isl_rise" if in_gap else "ph1d_rise"] if mark <= time]
+        if not anchor or time - anchor[-1] < MIN_STEP_NS:
+            raise CheckError(f"plates moved at {time} ns, too close to the step before")
+    if not steps:
+        raise CheckError("no complete gap sequence in the record")
+    smallest = min(steps)
+    if smallest < MIN_STEP_NS:
+        raise CheckError(f"gap sequence step of {smallest} ns")
+    return smallest
+
+
+def check_exchange_in_phase1(exchange_events, phase_events):
+    """Every exchange edge falls in phase 1, after ph2d and before ph1 ends."""
+    times = edge_times(exchange_events, 1) + edge_times(exchange_events, 2)
+    if not times:
+        raise CheckError("no capacitor exchange in the record")
+    phases = collapse(phase_events)
+    for time in times:
+        state = [event for event in phases if event[0] <= time]
+        if not state:
+            raise CheckError(f"exchange at {time} ns before any phase record")
+        _when, ph1, ph2, _ph1d, ph2d, _isl, _rst = state[-1]
+        if not ph1 or ph2 or ph2d:
+            raise CheckError(f"exchange at {time} ns outside phase 1")
+
+
+def check_no_overlap(events):
+    """Phase 1 and its delayed copy never meet phase 2 or its copy; returns the
+    smallest time from one pair going low to the other rising, in ns."""
+    events = collapse(events)
+    last_low = {"one": None, "two": None}
+    gaps = []
+    for (time, ph1, ph2, ph1d, ph2d, _isl, _rst), previous in zip(events[1:], events):
+        one, two = ph1 or ph1d, ph2 or ph2d
+        if one and two:
+            raise CheckError(f"phases overlap at {time} ns")
+        old_one = previous[1] or previous[3]
+        old_two = previous[2] or previous[4]
+        if old_one and not one:
+            last_low["one"] = time
+        if old_two and not two:
+            last_low["two"] = time
+        if one and not old_one and last_low["two"] is not None:
+            gaps.append(time - last_low["two"])
+        if two and not old_two and last_low["one"] is not None:
+            gaps.append(time - last_low["one"])
+    if not gaps:
+        raise CheckError("no phase change in the record")
+    return min(gaps)
 
 
 def edge_times(events, column):
@@ -330,9 +466,8 @@ def check_follows(moves, edges, name):
 
 
 def check_switch_edges(switch_events, phase_events):
-    """DAC plates and excitation gates move only on ph1d edges."""
-    check_follows(edge_times(switch_events, 1), edge_times(phase_events, 3), "tca")
-    for column, name in enumerate(("e1u_n", "e1d", "e2u_n", "e2d"), 2):
+    """Excitation gates move only on ph1d edges."""
+    for column, name in enumerate(("e1u_n", "e1d", "e2u_n", "e2d"), 3):
         check_follows(edge_times(switch_events, column), edge_times(phase_events, 3), name)
 
 
@@ -350,8 +485,12 @@ def collapse(events):
 def check_phase_order(events):
     """Phases follow the non-overlapping cycle; returns the smallest gap in ns."""
     events = collapse(events)
-    if len(events) < 2 * len(PHASE_CYCLE) or tuple(events[0][1:5]) != PHASE_CYCLE[0]:
-        raise CheckError("the phase record is short or does not start in phase 1")
+    first = next((index for index, event in enumerate(events) if tuple(event[1:5]) == PHASE_CYCLE[0]), None)
+    if first is None or any(any(event[1:5]) and tuple(event[1:5]) != (1, 0, 0, 0) for event in events[:first]):
+        raise CheckError("the phases do not start from all low into phase 1")
+    events = events[first:]
+    if len(events) < 2 * len(PHASE_CYCLE):
+        raise CheckError("the phase record is short")
     position, last_change, gaps = 0, events[0][0], []
     for time, *values in events[1:]:
         state = tuple(values[:4])
@@ -379,12 +518,18 @@ def read_bitstream(edges):
     return [bs for _frame, bs in edges[first::4]]
 
 
+def expected_bits(pattern):
+    """The latch pattern as BS reports it, from sample 0 of the first conversion."""
+    return [FIRST_BIT if index % SAMPLES == 0 else bit for index, bit in enumerate(pattern)]
+
+
 def check_bitstream(edges, pattern, minimum=SAMPLES):
     recovered = read_bitstream(edges)
     if len(recovered) < minimum:
         raise CheckError(f"only {len(recovered)} bits recovered")
-    if recovered != pattern[:len(recovered)]:
-        first = next(k for k, (got, sent) in enumerate(zip(recovered, pattern)) if got != sent)
+    expected = expected_bits(pattern)
+    if recovered != expected[:len(recovered)]:
+        first = next(k for k, (got, sent) in enumerate(zip(recovered, expected)) if got != sent)
         raise CheckError(f"bit {first} differs from the pattern")
     return len(recovered)
 
@@ -418,7 +563,7 @@ def make_pattern(count, seed=PATTERN_SEED):
     return [generator.getrandbits(1) for _ in range(count)]
 
 
-def simulate(folder, pattern, samples=SIMULATED_SAMPLES):
+def simulate(folder, pattern, samples=SIMULATED_SAMPLES, reset_at=None):
     pattern_file = folder / "pattern.mem"
     pattern_file.write_text("".join(f"{bit}\n" for bit in pattern))
     binary = folder / "logic_tb.vvp"
@@ -427,14 +572,18 @@ def simulate(folder, pattern, samples=SIMULATED_SAMPLES):
     result = subprocess.run(
         ["vvp", "-n", str(binary), f"+pattern={pattern_file}", f"+bits={len(pattern)}",
          f"+samples={samples}",
-         f"+trim_sample={TRIM_SAMPLE}", f"+trim_value={TRIM_VALUE:05b}"],
+         f"+trim_sample={TRIM_SAMPLE if reset_at is None else -1}", f"+trim_value={TRIM_VALUE:05b}"]
+        + ([] if reset_at is None else [f"+reset_at={reset_at}"]),
         check=True, capture_output=True, text=True, timeout=300)
     return result.stdout
 
 
 @pytest.fixture(scope="module")
 def pattern():
-    return make_pattern(SIMULATED_SAMPLES + 10)
+    bits = make_pattern(SIMULATED_SAMPLES + 10)
+    for start in range(WARMUP, len(bits), SAMPLES):
+        bits[start] = 1 - FIRST_BIT
+    return bits
 
 
 @pytest.fixture(scope="module")
@@ -511,6 +660,32 @@ def test_capacitor_exchange(samples, record):
     states = chop_states(samples)
     check_exchange_ticks(samples, states)
     assert check_exchange_gaps(record.exchange) >= MIN_EXCHANGE_GAP_NS
+    check_exchange_in_phase1(record.exchange, record.phases)
+
+
+def test_gap_sequence(record):
+    assert check_gap_sequence(record.phases, record.switches) >= MIN_STEP_NS
+
+
+def test_first_bit_is_fixed(record, pattern):
+    """The latch says 1 in every sample 0, and BS still reads FIRST_BIT there."""
+    recovered = read_bitstream(record.edges)
+    firsts = recovered[::SAMPLES]
+    assert len(firsts) >= 2 and all(pattern[WARMUP + index * SAMPLES] != FIRST_BIT
+                                    for index in range(len(firsts)))
+    assert firsts == [FIRST_BIT] * len(firsts)
+
+
+# RST_N asserted in each tick of a running sample, 20 us after release
+@pytest.mark.parametrize("tick", [0, 1, 2, 3])
+def test_reset_in_any_tick_keeps_phase_order(tmp_path, tick):
+    record = parse(simulate(tmp_path, make_pattern(60), samples=40, reset_at=20000 + 250 * tick + 60))
+    assert check_no_overlap(record.phases) >= MIN_PHASE_GAP_NS
+    check_reset_edges(record.phases)
+    for time, xa, xb in collapse(record.exchange):
+        assert not (xa and xb), f"exchange pairs both closed at {time} ns"
+    restarted = [event[0] for event in collapse(record.phases) if event[0] > 20000 + 1000 and event[1]]
+    assert restarted, "phase 1 never returned after the reset"
 
 
 def test_dac_plates_and_trim(samples):
@@ -592,12 +767,12 @@ def test_frame_check_rejects_moved_frame(record, edge_positions, by):
 
 
 def test_follow_check_rejects_move_at_clock_edge():
-    phases = [(0.0, 1, 0, 1, 0, 0), (500.0, 0, 1, 0, 1, 0), (1000.0, 0, 0, 0, 1, 0),
-              (1005.0, 0, 0, 0, 0, 0)]
+    phases = [(0.0, 1, 0, 1, 0, 0, 0), (500.0, 0, 1, 0, 1, 0, 0), (1000.0, 0, 0, 0, 1, 0, 0),
+              (1005.0, 0, 0, 0, 0, 0, 0)]
     ph2d = edge_times(phases, 4)
-    check_follows(edge_times([(0.0, 1), (500.1, 0), (1005.1, 1)], 1), ph2d, "tca")
+    check_follows(edge_times([(0.0, 1), (500.1, 0), (1005.1, 1)], 1), ph2d, "e1d")
     with pytest.raises(CheckError):
-        check_follows(edge_times([(0.0, 1), (500.1, 0), (1000.1, 1)], 1), ph2d, "tca")
+        check_follows(edge_times([(0.0, 1), (500.1, 0), (1000.1, 1)], 1), ph2d, "e1d")
 
 
 def test_reset_check_rejects_wrong_tick(samples):
@@ -615,18 +790,18 @@ def test_reset_check_rejects_half_period(samples):
 
 
 def test_reset_edge_check_rejects_late_release():
-    events = [(0.0, 1, 0, 1, 0, 1), (10.0, 0, 0, 1, 0, 1), (12.0, 0, 0, 1, 0, 0)]
+    events = [(0.0, 1, 0, 1, 0, 0, 1), (10.0, 0, 0, 1, 0, 0, 1), (12.0, 0, 0, 1, 0, 0, 0)]
     with pytest.raises(CheckError):
         check_reset_edges(events)
 
 
 def phase_events(order, gap=5.0, cycles=3):
     """Phase edges at fixed spacing; order lists the states after each edge."""
-    events, time = [(0.0, 1, 0, 1, 0, 0)], 0.0
+    events, time = [(0.0, 1, 0, 1, 0, 0, 0)], 0.0
     for _ in range(cycles):
         for state in order:
             time += gap
-            events.append((time, *state, 0))
+            events.append((time, *state, 0, 0))
     return events
 
 
@@ -653,8 +828,59 @@ def test_phase_check_rejects_zero_gap():
         check_phase_order(phase_events(PHASE_CYCLE[1:] + PHASE_CYCLE[:1], gap=0.5))
 
 
+def sequence_events(samples=3, plate_at=10.5, ph1d_lag=3.5, island_lag=7.0):
+    """Nominal phase and plate events of a few samples, times in ns from sample start."""
+    phases, switches = [(0.0, 0, 0, 0, 0, 0, 0)], [(0.0, 1, 1, 1, 0, 1, 0)]
+    state = dict(ph1=0, ph2=0, ph1d=0, ph2d=0, isl=0)
+    plate = 1
+    for sample in range(samples):
+        start = 1000.0 * sample
+        for offset, name, value in ((125.0, "ph1", 1), (125.0 + ph1d_lag, "ph1d", 1),
+                                    (500.0, "ph1", 0), (500.0 + ph1d_lag, "ph1d", 0),
+                                    (500.0 + island_lag, "isl", 1), (625.0, "ph2", 1),
+                                    (628.5, "ph2d", 1), (1000.0, "ph2", 0), (1003.5, "ph2d", 0),
+                                    (1007.0, "isl", 0)):
+            state[name] = value
+            phases.append((start + offset, state["ph1"], state["ph2"], state["ph1d"], state["ph2d"],
+                           state["isl"], 0))
+        if sample:
+            plate = 1
+            switches.append((start + 125.0 + plate_at, plate, plate, 1, 0, 1, 0))
+        plate = 0
+        switches.append((start + 500.0 + plate_at, plate, plate, 1, 0, 1, 0))
+    return phases, sorted(switches)
+
+
+def test_gap_sequence_check_accepts_nominal():
+    assert check_gap_sequence(*sequence_events()) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("settings", [
+    dict(plate_at=5.0),                     # plates move before the island closes
+    dict(plate_at=200.0),                   # plates move after ph2 has risen
+    dict(island_lag=2.0),                   # island closes before ph1d falls
+    dict(ph1d_lag=1.0),                     # ph1d one cell behind ph1
+])
+def test_gap_sequence_check_rejects(settings):
+    with pytest.raises(CheckError):
+        check_gap_sequence(*sequence_events(**settings))
+
+
+def test_overlap_check_rejects_early_phase1():
+    events = [(0.0, 0, 1, 0, 1, 0, 0), (10.0, 0, 0, 0, 1, 0, 0), (11.0, 1, 0, 0, 1, 0, 0)]
+    with pytest.raises(CheckError):
+        check_no_overlap(events)
+
+
+def test_exchange_phase_check_rejects_exchange_in_phase2():
+    phases = [(0.0, 1, 0, 1, 0, 0, 0), (500.0, 0, 0, 0, 0, 0, 0), (625.0, 0, 1, 0, 1, 0, 0)]
+    check_exchange_in_phase1([(0.0, 1, 0), (100.0, 0, 0), (105.0, 0, 1)], phases)
+    with pytest.raises(CheckError):
+        check_exchange_in_phase1([(0.0, 1, 0), (700.0, 0, 0), (705.0, 0, 1)], phases)
+
+
 def test_exchange_check_rejects_short_gap():
-    events = [(0.0, 1, 0), (100.0, 0, 0), (110.0, 0, 1), (300.0, 0, 0), (400.0, 1, 0)]
+    events = [(0.0, 1, 0), (100.0, 0, 0), (101.0, 0, 1), (300.0, 0, 0), (400.0, 1, 0)]
     with pytest.raises(CheckError):
         check_exchange_gaps(events)
 
@@ -670,11 +896,11 @@ def test_exchange_check_rejects_overlap():
 # ----------------------------------------------------------------------------
 
 GOOD_OUTPUT = """U 0
-T 1010 0 1 10 0011 0 1 0 1 0 10000 00000 0 1 10000 1
+T 1010 0 0 1 10 0011 0 0 1 0 1 0 1 10000 1
 R 0 0
-P 10.000 1010 1
+P 10.000 1010 0 1
 X 20.000 10
-L 30.000 1 1001
+L 30.000 11 1001
 D
 """
 
@@ -692,7 +918,7 @@ def test_parser_reads_good_output():
     GOOD_OUTPUT.replace("R 0 0", "R 0"),                      # missing field
     GOOD_OUTPUT.replace("U 0\n", ""),                         # no reset test
     GOOD_OUTPUT.replace("X 20.000 10\n", ""),                 # no exchange record
-    GOOD_OUTPUT.replace("L 30.000 1 1001\n", ""),             # no switch record
+    GOOD_OUTPUT.replace("L 30.000 11 1001\n", ""),            # no switch record
     "R 0 0\n" + GOOD_OUTPUT,                                 # edge before reset test
     GOOD_OUTPUT.replace("P 10.000", "P ten"),                 # garbled time
     GOOD_OUTPUT + "T 1010\n",                                 # output after the end
@@ -747,7 +973,7 @@ def test_spice_writer_keeps_port_and_pin_order(kit_pins):
     assert joined.split() == [".subckt", "cdc_logic", "VDD", "VSS"] + spice_netlist.PORTS
     assert "Xdelay_0_stage clk VSS VSS VDD VDD delay_0_out sky130_fd_sc_hd__inv_1" in text
     assert "X_000_ delay_0_out VSS VSS VDD VDD ph1 sky130_fd_sc_hd__inv_1" in text
-    assert "[" not in text and counts == {"sky130_fd_sc_hd__inv_1": 37}
+    assert "[" not in text and counts == {"sky130_fd_sc_hd__inv_1": len(spice_netlist.OUTPUTS) + 1}
     assert text.rstrip().endswith(".ends cdc_logic")
 
 

@@ -49,7 +49,7 @@ def bracketed_lists(text, name):
 def test_wrapper_ports_stay_within_32_bits():
     text = mixed_netlist.build_wrapper()
     widths = [int(high) + 1 for high in re.findall(r"logic \[(\d+):0\]", text)]
-    assert widths == [10, 18, 18]
+    assert widths == [10, 13, 13]
     assert all(width <= 32 for width in widths)
 
 
