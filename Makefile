@@ -5,7 +5,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic sim test unit signoff diagram clean
+.PHONY: all logic sim test unit signoff diagram crossed clean
 
 all: logic
 
@@ -50,6 +50,10 @@ unit: logic
 
 diagram:
 	$(PYTHON) scripts/block_diagram.py
+
+# shortest block benches at crossed corners, outside CI
+crossed: logic
+	$(PYTHON) scripts/crossed_corners.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# ============================================================================
+# crossed_corners.py  shortest block benches at crossed corners
+# ============================================================================
+"""Run each block's shortest bench once at the crossed corners.
+
+usage: crossed_corners.py [--jobs N] [--bench NAME ...] [--corner NAME ...]
+
+The sign-off corners stay as they are. This writes build/crossed/crossed.toml,
+which includes signoff/cdc.toml and adds the corners below, runs
+`signoff sim` for every bench and corner, and prints each run's rows and
+figures. A run that fails or prints no row is reported as such.
+"""
+
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = ROOT / "build" / "crossed"
+
+# ----------------------------------------------------------------------------
+# Corners and benches
+# ----------------------------------------------------------------------------
+
+CORNERS = [
+    dict(name="ss_lowrc", process="ss", vdd=1.62, temp=-40, res="low", cap="low"),
+    dict(name="ff_lowvdd", process="ff", vdd=1.62, temp=105, res="low", cap="low"),
+    dict(name="sf_cold", process="sf", vdd=1.62, temp=-40, res="high", cap="high"),
+    dict(name="fs_cold", process="fs", vdd=1.62, temp=-40, res="high", cap="high"),
+]
+
+BENCHES = {
+    "bias": "bias_startup",
+    "tap buffer": "tap_step",
+    "frontend": "fe_charge",
+    "ota1": "ota1_open",
+    "int1": "int1_reset",
+    "int2": "int2_step",
+    "quantizer": "quantizer",
+    "logic": "phases",
+}
+
+MINUTES = 60
+
+
+def write_config(path):
+    lines = ['include = "signoff/cdc.toml"', ""]
+    for corner in CORNERS:
+        lines.append("[[corner]]")
+        for key, value in corner.items():
+            lines.append(f"{key:<7} = {value!r}".replace("'", '"'))
+        lines.append("")
+    path.write_text("\n".join(lines))
+
+
+def run(bench, corner):
+    log = FOLDER / f"{bench}.{corner}.txt"
+    command = ["signoff", "sim", str(FOLDER.relative_to(ROOT) / "crossed.toml"), bench,
+               "--corner", corner, "--samples", "0"]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=MINUTES * 60)
+        text = done.stdout + done.stderr
+        status = done.returncode
+    except subprocess.TimeoutExpired:
+        text, status = f"timed out after {MINUTES} minutes\n", -1
+    log.write_text(text)
+    rows = [line for line in text.splitlines() if line.startswith("row ")]
+    figures = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
+    if status != 0 or not figures:
+        return bench, corner, [f"FAILED (exit {status}), see {log.relative_to(ROOT)}"]
+    return bench, corner, rows + figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--bench", nargs="*", default=list(BENCHES.values()))
+    parser.add_argument("--corner", nargs="*", default=[corner["name"] for corner in CORNERS])
+    args = parser.parse_args(argv)
+
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    write_config(FOLDER / "crossed.toml")
+    jobs = [(bench, corner) for bench in args.bench for corner in args.corner]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: run(*job), jobs))
+
+    failed = 0
+    for bench, corner, lines in results:
+        print(f"== {bench} at {corner}")
+        for line in lines:
+            print("   " + line)
+        failed += any(line.startswith("FAILED") for line in lines)
+    print(f"{len(results)} runs, {failed} failed to run")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
