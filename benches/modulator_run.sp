@@ -12,7 +12,7 @@ modulator run: whole converter, one DC input, 200 samples
 .include "@LOGIC@"
 .include "@SENSOR@"
 
-.param cs=@CS@ cp=1p
+.param cs=@CS@ cp=@PAD@
 
 Vsup   supply 0 pwl(0 0 1u {vdd})
 Rsup   supply vdd 1
@@ -29,22 +29,12 @@ Vint   vi 0 0
 Cbs    bs    0 5p
 Cframe frame 0 5p
 
-Vcu    ru 0 pwl(0 0 1u 1)
-XCU    ru 0 sky130_fd_pr__cap_mim_m3_1 w=10.69 l=10.69
-Vch    rh 0 pwl(0 0 1u 1)
-XCH    rh 0 sky130_fd_pr__cap_mim_m3_1 w=10.69 l=5.27
-
 .options klu xtrtol=7
 .tran 2n 221u 0 20n
 
-.meas tran icu avg i(vcu) from=0.1u to=0.9u
-.meas tran ich avg i(vch) from=0.1u to=0.9u
-.meas tran cu_ff param='-icu*1e9'
-.meas tran ch_ff param='-ich*1e9'
-
 .control
 set num_threads=1
-save v(clk) v(frame) v(bs) i(vcu) i(vch)
+save v(clk) v(frame) v(bs)
 run
 wrdata record.txt v(clk) v(frame) v(bs)
 quit

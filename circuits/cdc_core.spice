@@ -17,22 +17,21 @@
 * ----------------------------------------------------------------------------
 * Bias and references
 * ----------------------------------------------------------------------------
-XBIAS  VDD VSS ib1 ib2 ib3 vcm vcm3 vcm9 vqt bias
+XBIAS  VDD VSS ib1 ib2 ib3 vr3 vcm3 vcm9 vqt bias
 
 * ----------------------------------------------------------------------------
 * Phase generator and sequencer
 * ----------------------------------------------------------------------------
 XLOGIC VDD VSS CLK RST_N CAL TRIM_LD TRIM_IN0 TRIM_IN1 TRIM_IN2 TRIM_IN3 TRIM_IN4 b
-+      ph1 ph2 ph1d ph2d lclk rst xa xb e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb
-+      BS FRAME TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY cdc_logic
++      ph1 ph2 ph1d ph2d isl lclk rst xa xb e1u_n e1d e2u_n e2d
++      pa pb fa fb th BS FRAME TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 READY cdc_logic
 
 * ----------------------------------------------------------------------------
 * Modulator
 * ----------------------------------------------------------------------------
-XFE    VDD VSS E1 E2 sa sb vcm ph1 ph1d ph2 e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb frontend
-XINT1  VDD VSS sa sb y1a y1b ph1 ph2 rst xa xb ib1 vcm vcm3 vcm9 int1
+XFE    VDD VSS E1 E2 sa sb vr3 ph1 ph2 isl e1u_n e1d e2u_n e2d
++      pa pb fa fb TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 th frontend
+XINT1  VDD VSS sa sb y1a y1b ph1 ph2 rst xa xb ib1 vr3 vcm3 vcm9 int1
 XINT2  VDD VSS y1a y1b y2a y2b ph1 ph2 ph1d ph2d rst ib2 vcm3 vcm9 int2
 XQ     VDD VSS y1a y1b y2a y2b ph1 ph2 lclk b ib3 vcm3 vqt quantizer
 
