@@ -5,7 +5,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic sim test unit signoff diagram clean
+.PHONY: all logic layout layout_png sim test unit signoff diagram clean
 
 all: logic
 
@@ -28,6 +28,22 @@ build/logic/cdc_logic_mixed.spice build/logic/cdc_logic_cosim.sv &: rtl/mixed_ne
 
 build/logic/cdc_logic.vvp: build/logic/cdc_logic_cosim.sv rtl/cell_models.sv rtl/cdc_logic.sv
 	iverilog -g2012 -s cdc_logic_cosim -o $@ build/logic/cdc_logic_cosim.sv rtl/cell_models.sv rtl/cdc_logic.sv
+
+# ----------------------------------------------------------------------------
+# int1 layout
+# ----------------------------------------------------------------------------
+
+MAGICRC = $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc
+
+# always rebuilt, in a second, so a patched script never meets an old GDS
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/int1.gds
+
+layout_png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py
 
 # ----------------------------------------------------------------------------
 # Converter at the typical corner
