@@ -29,8 +29,8 @@ VLOW   low_src  0 0
 RLOW   low_src  low 50
 
 XLOGIC vdd_logic 0 clk rst_n low low low low low low low low
-+      ph1 ph2 ph1d ph2d lclk rst xa xb e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb
++      ph1 ph2 ph1d ph2d isl lclk rst xa xb e1u_n e1d e2u_n e2d
++      pa pb fa fb th
 +      bs frame trim0 trim1 trim2 trim3 trim4 ready cdc_logic
 
 * ----------------------------------------------------------------------------

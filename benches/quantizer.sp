@@ -16,7 +16,7 @@ quantizer: trip point search and decision time 2 mV beyond it
 VSUP   supply_src 0 PWL(0 0 1u {vdd})
 RSUP   supply_src vdd 1
 
-XBIAS  vdd 0 ib1 ib2 ib3 vcm vcm3 vcm9 vqt bias
+XBIAS  vdd 0 ib1 ib2 ib3 vr3 vcm3 vcm9 vqt bias
 XLD1   ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLD2   ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -40,8 +40,8 @@ RTI3   low_src trim_in3 50
 RTI4   low_src trim_in4 50
 
 XLOGIC vdd 0 clk rst_n cal trim_ld trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 b
-+      ph1 ph2 ph1d ph2d lclk rst xa xb e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb
++      ph1 ph2 ph1d ph2d isl lclk rst xa xb e1u_n e1d e2u_n e2d
++      pa pb fa fb th
 +      bs frame trim0 trim1 trim2 trim3 trim4 ready
 +      cdc_logic
 
