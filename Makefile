@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all logic layout layout_png sim test unit signoff diagram crossed clean
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------------------
 # Logic netlist
@@ -56,10 +56,13 @@ sim: logic
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: logic
+# Both configurations always run, and the target fails if either does.
+test: logic layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/cdc.toml; status=$$?; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	signoff run signoff/int1.toml; int1=$$?; \
+	signoff run signoff/cdc.toml; cdc=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	test $$int1 -eq 0 && test $$cdc -eq 0
 
 unit: logic
 	$(PYTHON) -m pytest -q tests
