@@ -25,7 +25,7 @@ VISLOW vdd_slow bias_slow_vdd 0
 * Fast ramp
 * ----------------------------------------------------------------------------
 
-XFAST  bias_fast_vdd 0 ib1_fast ib2_fast ib3_fast vcm_fast vcm3_fast vcm9_fast vqt_fast bias
+XFAST  bias_fast_vdd 0 ib1_fast ib2_fast ib3_fast vr3_fast vcm3_fast vcm9_fast vqt_fast bias
 
 VM1F   load1_fast ib1_fast 0
 VM2F   load2_fast ib2_fast 0
@@ -38,7 +38,7 @@ XLD3F  load3_fast load3_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8 w=4 l=1 n
 * Slow ramp
 * ----------------------------------------------------------------------------
 
-XSLOW  bias_slow_vdd 0 ib1_slow ib2_slow ib3_slow vcm_slow vcm3_slow vcm9_slow vqt_slow bias
+XSLOW  bias_slow_vdd 0 ib1_slow ib2_slow ib3_slow vr3_slow vcm3_slow vcm9_slow vqt_slow bias
 
 VM1S   load1_slow ib1_slow 0
 VM2S   load2_slow ib2_slow 0
@@ -64,12 +64,12 @@ XLD3S  load3_slow load3_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=4 l=1 n
 .meas tran ib2_ua   param='ib2_amp*1e6'
 .meas tran ib3_ua   param='ib3_amp*1e6'
 .meas tran idd_ua   param='idd_amp*1e6'
-.meas tran vcm_v    find v(vcm_fast)  at=1.2m
+.meas tran vr3_v    find v(vr3_fast)  at=1.2m
 .meas tran vcm3_v   find v(vcm3_fast) at=1.2m
 .meas tran vcm9_v   find v(vcm9_fast) at=1.2m
 .meas tran vqt_v    find v(vqt_fast)  at=1.2m
 .meas tran vdd_v    find v(vdd_fast)  at=1.2m
-.meas tran vcm_ratio  param='vcm_v/vdd_v'
+.meas tran vr3_ratio  param='vr3_v/vdd_v'
 .meas tran vcm3_ratio param='vcm3_v/vdd_v'
 .meas tran vcm9_ratio param='vcm9_v/vdd_v'
 .meas tran vqt_ratio  param='vqt_v/vdd_v'
@@ -77,7 +77,7 @@ XLD3S  load3_slow load3_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=4 l=1 n
 .control
 set num_threads=1
 save i(VM1F) i(VM2F) i(VM3F) i(VIFAST) i(VM1S)
-+ v(vcm_fast) v(vcm3_fast) v(vcm9_fast) v(vqt_fast) v(vdd_fast)
++ v(vr3_fast) v(vr3_slow) v(vcm3_fast) v(vcm9_fast) v(vqt_fast) v(vdd_fast)
 run
 
 * settling of ib1 after each ramp
@@ -113,10 +113,26 @@ let tap_out = abs(tap - tap[last]) gt 0.01*tap[last]
 let tap_settled = vecmax(time * tap_out)
 let tap_settle_us = (tap_settled - 1u)*1e6
 
+* settling of vr3 to 5 mV after each ramp
+let vr3f = v(vr3_fast)
+let vr3s = v(vr3_slow)
+let vr3f_out = abs(vr3f - vr3f[last]) gt 5m
+let vr3s_out = abs(vr3s - vr3s[last]) gt 5m
+let vr3_settle_fast_us = (vecmax(time * vr3f_out) - 1u)*1e6
+let vr3_settle_slow_us = (vecmax(time * vr3s_out) - 1m)*1e6
+if vr3_settle_fast_us lt 0
+  let vr3_settle_fast_us = 0
+end
+if vr3_settle_slow_us lt 0
+  let vr3_settle_slow_us = 0
+end
+
 echo "settle_fast_us = $&settle_fast_us"
 echo "settle_slow_us = $&settle_slow_us"
 echo "settle_us = $&settle_us"
 echo "tap_settle_us = $&tap_settle_us"
+echo "vr3_settle_fast_us = $&vr3_settle_fast_us"
+echo "vr3_settle_slow_us = $&vr3_settle_slow_us"
 
 * Batch mode reruns the analysis after a control block that does not quit,
 * and param measures fail on that second pass.
