@@ -17,7 +17,10 @@ PAD = 1e-12
 MISMATCH = 1.01
 UNIT = (10.69, 10.69)
 HALF = (10.69, 5.27)
-RAMP = 1e-6
+RAMP_START = 40e-9
+RAMP = 20e-9
+SETTLE = 20e-9
+HOLD = 20e-9
 
 
 class RunError(SystemExit):
@@ -46,7 +49,7 @@ def ngspice(deck, folder, name):
     """Run one deck in batch mode; any error voids the run."""
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
+        status = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     check_log(log, status)
     return log
@@ -89,29 +92,36 @@ def capacitances(folder, header, netlist, vdd):
     Cp is the charge that a ramp from 0 to VDD puts on the node with the
     front end's switches open and the bench's pad, over VDD. The electrode
     swings over that whole range in a sample, half on each side of the
-    summing-node level, so this is the Cp of Cx' = Cx + Cp/2.
+    summing-node level, so this is the Cp of Cx' = Cx + Cp/2. The off
+    excitation switches leak about 1.3 uA at ff_hot, so the ramp is fast and
+    the leakage, read at both levels, is taken out of the charge.
     """
     terminals = " ".join(frontend_terminals(subckt_ports(netlist, "frontend")))
+    start, stop, end = RAMP_START, RAMP_START + RAMP, RAMP_START + RAMP + SETTLE
     deck = folder / "capacitances.sp"
     deck.write_text(f"""capacitances of the unit cells and electrode nodes
 .include "{header}"
 .include "{netlist}"
 Vdd    vdd   0 {vdd}
 Vthird third 0 {vdd / 3}
-Vcu    ru    0 pwl(0 0 {RAMP} 1)
+Vcu    ru    0 pwl(0 0 {start} 0 {stop} 1)
 XCU    ru    0 sky130_fd_pr__cap_mim_m3_1 w={UNIT[0]} l={UNIT[1]}
-Vch    rh    0 pwl(0 0 {RAMP} 1)
+Vch    rh    0 pwl(0 0 {start} 0 {stop} 1)
 XCH    rh    0 sky130_fd_pr__cap_mim_m3_1 w={HALF[0]} l={HALF[1]}
-Ve1    e1    0 pwl(0 0 {RAMP} {vdd})
-Ve2    e2    0 pwl(0 0 {RAMP} {vdd})
+Ve1    e1    0 pwl(0 0 {start} 0 {stop} {vdd})
+Ve2    e2    0 pwl(0 0 {start} 0 {stop} {vdd})
 Cpad1  e1    0 {PAD}
 Cpad2  e2    0 {PAD}
 XFE    {terminals} frontend
-.tran 1n {RAMP}
-.meas tran icu avg i(vcu) from=0 to={RAMP}
-.meas tran ich avg i(vch) from=0 to={RAMP}
-.meas tran ie1 avg i(ve1) from=0 to={RAMP}
-.meas tran ie2 avg i(ve2) from=0 to={RAMP}
+.tran 0.1n {end + HOLD} 0 0.5n
+.meas tran icu avg i(vcu) from={start} to={end}
+.meas tran ich avg i(vch) from={start} to={end}
+.meas tran ie1 avg i(ve1) from={start} to={end}
+.meas tran ie2 avg i(ve2) from={start} to={end}
+.meas tran le1_low avg i(ve1) from={start - HOLD} to={start}
+.meas tran le2_low avg i(ve2) from={start - HOLD} to={start}
+.meas tran le1_high avg i(ve1) from={end} to={end + HOLD}
+.meas tran le2_high avg i(ve2) from={end} to={end + HOLD}
 .control
 set num_threads=1
 run
@@ -120,11 +130,13 @@ quit
 .end
 """)
     log = ngspice(deck, folder, "capacitances")
-    value = {name: records.logged_value(log, name) for name in ("icu", "ich", "ie1", "ie2")}
-    cu = converter.ramp_capacitance(value["icu"], RAMP, 1.0)
-    ch = converter.ramp_capacitance(value["ich"], RAMP, 1.0)
-    cp1 = converter.ramp_capacitance(value["ie1"], RAMP, vdd)
-    cp2 = converter.ramp_capacitance(value["ie2"], RAMP, vdd)
+    value = {name: records.logged_value(log, name)
+             for name in ("icu", "ich", "ie1", "ie2", "le1_low", "le2_low", "le1_high", "le2_high")}
+    window = end - start
+    cu = converter.ramp_capacitance(value["icu"], window, 1.0)
+    ch = converter.ramp_capacitance(value["ich"], window, 1.0)
+    cp1 = converter.ramp_capacitance(value["ie1"] - (value["le1_low"] + value["le1_high"]) / 2, window, vdd)
+    cp2 = converter.ramp_capacitance(value["ie2"] - (value["le2_low"] + value["le2_high"]) / 2, window, vdd)
     return cu, ch, cp1, cp2
 
 
