@@ -1,0 +1,144 @@
+int1_reset: first-integrator reset from its largest state
+* ============================================================================
+* int1_reset.sp  int1 state left after one reset phase
+* ============================================================================
+* Samples 1 and 2 charge XDUT through a 30 pF island per side until its
+* outputs sit 0.25 V either side of VDD/3. Sample 3 is a reset sample: rst is
+* high for its phase 1 alone, and the residual is read in the gap that
+* follows, and again after a phase 2 with no input.
+
+.include ../circuits/int1.spice
+
+.param vdd=1.8
+.param d='vdd < 1.7 ? 6n : (vdd < 1.9 ? 3.5n : 2.5n)'
+.param ibias='vdd < 1.7 ? 6.4u : (vdd < 1.9 ? 10u : 14.2u)'
+.param t0=11u
+.param cisl=30p
+.param cint='24.96p*(vdd < 1.7 ? 1.115 : (vdd < 1.9 ? 1 : 0.89))'
+.param q1=5p q2='0.25*cint-q1'
+
+* ----------------------------------------------------------------------------
+* Supply, references and bias
+* ----------------------------------------------------------------------------
+
+Vsup   supply 0 pwl(0 0 0.5u {vdd})
+Rsup   supply vdd 1
+Vidut  vdd vdd_dut 0
+
+* buffered VDD/3 tap
+Vr3    vr3_src 0 {vdd/3}
+Rr3    vr3_src vr3 20
+
+* ladder taps with their own impedance (67.5 and 30 kOhm at tt) and decoupling
+Vc3    vcm3_src 0 {vdd/3}
+Rc3    vcm3_src vcm3 67.5k
+Cc3    vcm3 0 5.4p
+Vc9    vcm9_src 0 {vdd/9}
+Rc9    vcm9_src vcm9 30k
+Cc9    vcm9 0 5.4p
+
+* ib as the bias block gives it at tt and ff_hot (10 and 14.2 uA), and
+* 6.4 uA at ss_cold, below the block's own 7.1 uA, as a margin
+Ibd    ibd 0 {ibias}
+
+* ----------------------------------------------------------------------------
+* Phases through kit-cell drivers
+* ----------------------------------------------------------------------------
+
+Vph1   a_ph1  0 pulse(0 {vdd} 125n 1n 1n 374n 1u)
+Vph1d  a_ph1d 0 pulse(0 {vdd} {125n+d} 1n 1n 374n 1u)
+Vph2   a_ph2  0 pulse(0 {vdd} 625n 1n 1n 374n 1u)
+Vph2d  a_ph2d 0 pulse(0 {vdd} {625n+d} 1n 1n 374n 1u)
+* reset in phase 1 of the ten warm-up samples, of sample 0 and of sample 3
+Brst   a_rst  0 v='(time < t0 + 0.6u) || (time > t0 + 3u && time < t0 + 3.6u) ? v(a_ph1) : 0'
+
+XBph1  a_ph1  0 0 vdd vdd ph1  sky130_fd_sc_hd__buf_2
+XBph1d a_ph1d 0 0 vdd vdd ph1d sky130_fd_sc_hd__buf_2
+XBph2  a_ph2  0 0 vdd vdd ph2  sky130_fd_sc_hd__buf_2
+XBph2d a_ph2d 0 0 vdd vdd ph2d sky130_fd_sc_hd__buf_2
+XBrst  a_rst  0 0 vdd vdd rst  sky130_fd_sc_hd__buf_2
+XBxa   vdd    0 0 vdd vdd xa   sky130_fd_sc_hd__buf_2
+XBxb   0      0 0 vdd vdd xb   sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Island and its switches
+* ----------------------------------------------------------------------------
+
+.subckt island VSS sum plate vr3 ph1 ph2 cisl=30p
+Cisl  top   plate {cisl}
+XS1   top   ph1   vr3   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XS2   top   ph2   sum   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+.ends island
+
+.param tr1='t0+1.5u+3*d'  tf1='t0+2.125u+3*d'
+.param tr2='t0+2.5u+3*d'  tf2='t0+3.125u+3*d'
+Vpla   pla_src 0 pwl(0 0
++ {tr1} 0 {tr1+2n} {q1/cisl} {tf1} {q1/cisl} {tf1+2n} 0
++ {tr2} 0 {tr2+2n} {q2/cisl} {tf2} {q2/cisl} {tf2+2n} 0)
+Rpla   pla_src pla 50
+Vplb   plb_src 0 pwl(0 0
++ {tr1} 0 {tr1+2n} {-q1/cisl} {tf1} {-q1/cisl} {tf1+2n} 0
++ {tr2} 0 {tr2+2n} {-q2/cisl} {tf2} {-q2/cisl} {tf2+2n} 0)
+Rplb   plb_src plb 50
+
+XISA   0 sa  pla vr3 ph1 ph2 island cisl={cisl}
+XISB   0 sb  plb vr3 ph1 ph2 island cisl={cisl}
+
+* ----------------------------------------------------------------------------
+* Output loads
+* ----------------------------------------------------------------------------
+
+.subckt loads VSS y ph1 ph2 ph1d ph2d vcm3 vcm9
+XS1   y     ph1d  p2    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2   p2    ph2d  vcm3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+C2    p2    vcm9  0.6p
+XS3   y     ph1   pq    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4   pq    ph2   vcm3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cq    pq    vcm3  0.3p
+.ends loads
+
+XLA    0 y1a ph1 ph2 ph1d ph2d vcm3 vcm9 loads
+XLB    0 y1b ph1 ph2 ph1d ph2d vcm3 vcm9 loads
+
+* ----------------------------------------------------------------------------
+* Integrator
+* ----------------------------------------------------------------------------
+
+XDUT   vdd_dut 0 sa sb y1a y1b ph1 ph2 rst xa xb ibd vr3 vcm3 vcm9 int1
+
+Byd    yd    0 v='v(y1a)-v(y1b)'
+Bsd    sd    0 v='v(sa)-v(sb)'
+Bgd    gd    0 v='v(xdut.ga)-v(xdut.gb)'
+
+.options reltol=1e-4 vntol=1e-7
+.tran 1n {t0+5u} 0 5n
+
+* ----------------------------------------------------------------------------
+* Residual
+* ----------------------------------------------------------------------------
+
+.meas tran y_preset_v find v(yd) at={t0+3.1u}
+.meas tran y_high_v   max  v(y1b) from={t0+2.9u} to={t0+3.1u}
+.meas tran y_gap      find v(yd) at={t0+3.62u}
+.meas tran s_gap      find v(sd) at={t0+3.62u}
+.meas tran g_gap      find v(gd) at={t0+3.62u}
+.meas tran y_next     find v(yd) at={t0+4.499u}
+.meas tran reset_residual_mv param='1000*abs(y_gap)'
+.meas tran reset_sum_diff_mv param='1000*abs(s_gap)'
+.meas tran reset_gate_diff_mv param='1000*abs(g_gap)'
+.meas tran reset_cleared_pct param='100*abs(y_gap)/abs(y_preset_v)'
+* the next phase 2 adds one sample of OTA1's offset charge
+.meas tran next_sample_mv param='1000*abs(y_next)'
+
+* time from the rise of rst until y1a - y1b is within 1 % of its -0.5 V preset
+.meas tran rst_rise when v(rst)='vdd/2' rise=1 td={t0+3u}
+.meas tran y_1pct   when v(yd)=-5m rise=1 td={t0+3u}
+.meas tran reset_1pct_ns param='1e9*(y_1pct-rst_rise)'
+
+.control
+set num_threads=1
+save v(yd) v(sd) v(gd) v(y1b) v(rst)
+run
+quit
+.endc
+.end
