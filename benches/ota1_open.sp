@@ -108,12 +108,13 @@ set cmfb_tran = "$&cmfb_tran_v"
 * Gain over the output range
 * ----------------------------------------------------------------------------
 
-* The slopes are a few uV per 10 mV of output, so the sweeps solve tightly.
+* The slopes are about 1 uV per 30 mV of output, so the sweeps solve
+* tightly, and each point needs gmin stepping, so they are coarse.
 option reltol=1e-6 vntol=1e-10 abstol=1e-15
 alter Rcm 1
 alter Rgcm 1
 alter Vcmt dc = $&cm_v
-dc Vt -0.46 0.46 0.01
+dc Vt -0.45 0.45 0.03
 let vodv = v(vod)
 let vidv = v(vid)
 let gain_db = db(abs(deriv(vodv)/deriv(vidv)))
@@ -145,14 +146,15 @@ echo "cmfb_match_mv = $&cmfb_match_mv"
 * Transconductance and slew current
 * ----------------------------------------------------------------------------
 
-dc Vg -0.3 0.3 0.005
-let iout = (i(Vhn)-i(Vhp))/2
 * per-side current over half the input step: the gm of one pair device
-let gmv = 2*deriv(iout)
-meas dc gm_s find gmv at=0
-let ota1_gm_ms = 1000*abs(gm_s)
-let ota1_slew_ua = 1e6*min(abs(iout[0]),abs(iout[length(iout)-1]))
+dc Vg -2m 2m 2m
+let iout = (i(Vhn)-i(Vhp))/2
+let last = length(iout)-1
+let ota1_gm_ms = 2000*abs((iout[last]-iout[0])/(v(vg)[last]-v(vg)[0]))
 echo "ota1_gm_ms = $&ota1_gm_ms"
+dc Vg -0.3 0.3 0.6
+let iout = (i(Vhn)-i(Vhp))/2
+let ota1_slew_ua = 1e6*min(abs(iout[0]),abs(iout[1]))
 echo "ota1_slew_ua = $&ota1_slew_ua"
 quit
 .endc
