@@ -16,11 +16,13 @@
 * ----------------------------------------------------------------------------
 * y1a is the OTA's inverting output for ga while xa is high
 XOTA  VDD VSS ga gb y1b y1a ph1 ph2 xa xb ib vcm3 vcm9 ota1
-* 4 pF per side passes about 84 % of a summing-node step to the pair gate
-XCC1a sa    ga    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCC1b sa    ga    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCC2a sb    gb    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCC2b sb    gb    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 4 pF per side passes about 84 % of a summing-node step to the pair gate.
+* The top plate faces the gate, so the bottom plate's substrate capacitance
+* loads the summing node and not the gate.
+XCC1a ga    sa    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCC1b ga    sa    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCC2a gb    sb    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCC2b gb    sb    sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * ----------------------------------------------------------------------------
 * Phase-1 output load
@@ -71,21 +73,5 @@ XSR3  y1a   rst   y1b   VSS   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32
 * gate refresh: small, because it leaks onto a floating gate for 1 ms
 XSR5  ga    rst   vcm9  VSS   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSR6  gb    rst   vcm9  VSS   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* ----------------------------------------------------------------------------
-* Wire loads (estimate)
-* ----------------------------------------------------------------------------
-* wire load (estimate)
-CWsa  sa    VSS   0.3p
-* wire load (estimate)
-CWsb  sb    VSS   0.3p
-* wire load (estimate)
-CWy1a y1a   VSS   0.2p
-* wire load (estimate)
-CWy1b y1b   VSS   0.2p
-* wire load (estimate)
-CWga  ga    VSS   20f
-* wire load (estimate)
-CWgb  gb    VSS   20f
 
 .ends int1

@@ -113,26 +113,4 @@ XS6   rb    ph2   vcmfb VSS   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1  ad=0.1
 XS7   rc    ph2   outn  VSS   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1  ad=0.15   as=0.15   pd=1.58    ps=1.58
 XS8   rd    ph2   vcmfb VSS   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1  ad=0.15   as=0.15   pd=1.58    ps=1.58
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimate)
-* ----------------------------------------------------------------------------
-* wire load (estimate)
-CWda  da    VSS   50f
-* wire load (estimate)
-CWdb  db    VSS   50f
-* wire load (estimate)
-CWca  ca    VSS   20f
-* wire load (estimate)
-CWcb  cb    VSS   20f
-* wire load (estimate)
-CWga  vga   VSS   10f
-* wire load (estimate)
-CWgb  vgb   VSS   10f
-* wire load (estimate)
-CWop  outp  VSS   50f
-* wire load (estimate)
-CWon  outn  VSS   50f
-* wire load (estimate)
-CWfb  vcmfb VSS   20f
-
 .ends ota1
