@@ -1,74 +1,129 @@
 int1_gain: first-integrator DC gain in switched-capacitor operation
 * ============================================================================
-* int1_gain.sp  first-integrator gain from output change over summing-node error
+* int1_gain.sp  int1 DC gain from output change over summing-node error
 * ============================================================================
-* int1 integrates 16 pF electrodes against trim code 31 with the loop closed,
-* so its outputs stay in the range that the modulator gives them at this
-* corner. int1_gain_post.py reads y1a - y1b and sa - sb at the end of phase 1
-* of samples 1 to 10, splits the reads into thirds by output, and reports the
-* lesser gain of the two chords between the thirds' means. The differences
-* of sa - sb are a fraction of a mV, so this deck tightens reltol tenfold.
+* int1 alone with its converter loads: a 30 pF MIM island per side for the
+* electrodes and the full trim DAC on its summing nodes, int2's sampling
+* capacitors and the quantizer's sum on its outputs, and ib1 and vr3 from the
+* bias block. After ten reset samples the island steps walk the outputs up
+* in four steps to about +0.42 V differential, down in eight to about
+* -0.42 V and back up in four. Each step is 1.31 pC per side, and island and
+* Cint are both MIM, so the range holds at every capacitance corner.
+* int1_gain_post.py reads the outputs and the summing-node and gate
+* differences 20 ns before each phase 1 ends, when int1 holds and no switch
+* has moved yet, and reports the lesser gain of the two chords between the
+* thirds of the reads.
 
 .include ../circuits/bias.spice
-.include ../circuits/frontend.spice
 .include ../circuits/int1.spice
-.include ../circuits/int2.spice
-.include ../circuits/quantizer.spice
-.include ../build/logic/cdc_logic_mixed.spice
-.include sensor.sp
 
 .param vdd=1.8
-.param t0=19.5u
+* lag of one delay chain of the phase generator (phases bench: about 2.6,
+* 3.5 and 5.9 ns at ff_hot, tt and ss_cold)
+.param d='vdd < 1.7 ? 6n : (vdd < 1.9 ? 3.5n : 2.5n)'
+.param t0=10u
+.param step=43.7m
 
 * ----------------------------------------------------------------------------
-* Supply, clock and control
+* Supply and bias
 * ----------------------------------------------------------------------------
 
-Vsup   supply 0 pwl(0 0 1u {vdd})
+Vsup   supply 0 pwl(0 0 0.5u {vdd})
 Rsup   supply vdd 1
-Vclk   clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
-Rclk   clk_src clk 50
-Vrst   rst_src 0 pwl(0 0 3.05u 0 3.051u {vdd})
-Rrst   rst_src rst_n 50
-Vtrim  trim_src 0 pwl(0 0 1u {vdd})
-Rtrim  trim_src trim_hi 50
+
+XBIAS  vdd 0 ib1 ib2 ib3 vr3 vcm3 vcm9 vqt bias
+XLD2   ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD3   ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
-* Converter blocks
+* Phases through kit-cell drivers
 * ----------------------------------------------------------------------------
 
-XBIAS  vdd 0 ib1 ib2 ib3 vcm vcm3 vcm9 vqt bias
-XLOG   vdd 0 clk rst_n 0 trim_hi trim_hi trim_hi trim_hi trim_hi trim_hi b
-+      ph1 ph2 ph1d ph2d lclk rst xa xb e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb
-+      bs frame trim0 trim1 trim2 trim3 trim4 ready cdc_logic
-XFE    vdd 0 e1 e2 sa sb vcm ph1 ph1d ph2 e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb frontend
-XINT1  vdd 0 sa sb y1a y1b ph1 ph2 rst xa xb ib1 vcm vcm3 vcm9 int1
-XINT2  vdd 0 y1a y1b y2a y2b ph1 ph2 ph1d ph2d rst ib2 vcm3 vcm9 int2
-XQ     vdd 0 y1a y1b y2a y2b ph1 ph2 lclk b ib3 vcm3 vqt quantizer
-* wire load (estimate)
-CWb    b     0     30f
-Vint   vi 0 0
-XSEN   e1 e2 vi sensor cs=16p
+Vph1   a_ph1  0 pulse(0 {vdd} 125n 1n 1n 374n 1u)
+Vph1d  a_ph1d 0 pulse(0 {vdd} {125n+d} 1n 1n 374n 1u)
+Vph2   a_ph2  0 pulse(0 {vdd} 625n 1n 1n 374n 1u)
+Vph2d  a_ph2d 0 pulse(0 {vdd} {625n+d} 1n 1n 374n 1u)
+Vrst   a_rst  0 pulse(0 {vdd} 125n 1n 1n 374n 1u)
+Vrun   a_run  0 pwl(0 {vdd} {t0-0.1u} {vdd} {t0-0.099u} 0)
+XGrst  a_rst a_run 0 0 vdd vdd g_rst sky130_fd_sc_hd__and2_1
+
+XBph1  a_ph1  0 0 vdd vdd ph1  sky130_fd_sc_hd__buf_2
+XBph1d a_ph1d 0 0 vdd vdd ph1d sky130_fd_sc_hd__buf_2
+XBph2  a_ph2  0 0 vdd vdd ph2  sky130_fd_sc_hd__buf_2
+XBph2d a_ph2d 0 0 vdd vdd ph2d sky130_fd_sc_hd__buf_2
+XBrst  g_rst  0 0 vdd vdd rst  sky130_fd_sc_hd__buf_2
+XBxa   vdd    0 0 vdd vdd xa   sky130_fd_sc_hd__buf_2
+XBxb   0      0 0 vdd vdd xb   sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Islands
+* ----------------------------------------------------------------------------
+* Each side's electrodes and DAC top plates form one island, on the tap in
+* phase 1 and on the summing node in phase 2. Its bottom plate moves at
+* step 4 of the gap sequence, 500 + 3d ns into a sample, and returns in
+* the next phase 1.
+
+.subckt island VSS sum plate vr3 ph1 ph2
+XCI   top   plate sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
+XS1   top   ph1   vr3   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XS2   top   ph2   sum   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+.ends island
+
+* Sample k of the walk (k = 0 at t0) moves the plates by +step, -step or
+* not at all from 500 + 3d ns to 1125 + 3d ns, so each plate returns to its
+* phase-1 level once the top is back on the tap. The direction changes only
+* while the plate is at rest.
+Vgate  gate 0 pulse(0 1 {500n+3*d} 1n 1n 624n 1u)
+Bdir   dir  0 v='(time - t0 - 500n - 3*d) < 0 ? 0 : ((time - t0 - 500n - 3*d) < 4u ? 1 : ((time - t0 - 500n - 3*d) < 12u ? -1 : ((time - t0 - 500n - 3*d) < 16u ? 1 : 0)))'
+Bpla   pla  0 v='step*v(dir)*v(gate)'
+Bplb   plb  0 v='-step*v(dir)*v(gate)'
+Rpla   pla  pla_r 50
+Rplb   plb  plb_r 50
+
+XISA   0 sa pla_r vr3 ph1 ph2 island
+XISB   0 sb plb_r vr3 ph1 ph2 island
+
+* ----------------------------------------------------------------------------
+* Output loads
+* ----------------------------------------------------------------------------
+* int2 samples each output on 0.6 pF in phase 1 and returns the plate to
+* vcm3 in phase 2; the quantizer's a1 plates take 0.3 pF in phase 1.
+
+.subckt loads VSS y ph1 ph2 ph1d ph2d vcm3 vcm9
+XS1   y     ph1d  p2    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2   p2    ph2d  vcm3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC2   p2    vcm9  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XS3   y     ph1   pq    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4   pq    ph2   vcm3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCq   pq    vcm3  sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+.ends loads
+
+XLA    0 y1a ph1 ph2 ph1d ph2d vcm3 vcm9 loads
+XLB    0 y1b ph1 ph2 ph1d ph2d vcm3 vcm9 loads
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+
+XDUT   vdd 0 sa sb y1a y1b ph1 ph2 rst xa xb ib1 vr3 vcm3 vcm9 int1
 
 * ----------------------------------------------------------------------------
 * Record
 * ----------------------------------------------------------------------------
 
 * differences as nodes, because ngspice saves no v(a,b) of saved nodes
-Bsdiff sdiff 0 v=v(sa)-v(sb)
 Bydiff ydiff 0 v=v(y1a)-v(y1b)
+Bsdiff sdiff 0 v=v(sa)-v(sb)
+Bgdiff gdiff 0 v=v(xdut.ga)-v(xdut.gb)
 
-.options klu xtrtol=7 reltol=1e-4
-.tran 2n {t0+10.7u} 0 20n
-.meas tran frame_rise when v(frame)='vdd/2' rise=1
+.options reltol=1e-4 vntol=1e-7
+.tran 1n {t0+17.2u} 0 5n
 
 .control
 set num_threads=1
-save v(ph1d) v(frame) v(ydiff) v(sdiff)
+save v(ph1) v(ydiff) v(sdiff) v(gdiff)
 run
-wrdata int1_gain.txt v(ph1d) v(frame) v(ydiff) v(sdiff)
+wrdata int1_gain.txt v(ph1) v(ydiff) v(sdiff) v(gdiff)
 quit
 .endc
 .end

@@ -16,21 +16,19 @@ def falling_edges(time, signal, threshold):
     return bitstream.rising_edges(time, -signal, -threshold)
 
 
-def hold_reads(time, ph1d, frame, output, error, vdd, count):
-    """Output and summing-node error at the end of phase 1 of samples 1 to count.
+def reads_before_falls(time, phase, signals, vdd, count, lead):
+    """Each signal lead seconds before the last count falling edges of phase.
 
-    Sample 0 starts half a sample before FRAME rises and is reset in phase 1,
-    so the reads start with the first ph1d fall a sample after FRAME.
+    A read on the edge itself lands in the kick of the switches that the
+    phase drives, so the reads are taken while the integrator still holds.
     """
-    frames = bitstream.rising_edges(time, frame, vdd / 2)
-    if len(frames) == 0:
-        raise GainError("FRAME never rises")
-    ends = falling_edges(time, ph1d, vdd / 2)
-    ends = ends[ends > frames[0] + 0.6e-6]
+    ends = falling_edges(time, phase, vdd / 2)
     if len(ends) < count:
-        raise GainError(f"{len(ends)} phase-1 ends after sample 0, expected {count}")
-    ends = ends[:count]
-    return np.interp(ends, time, output), np.interp(ends, time, error)
+        raise GainError(f"{len(ends)} falling edges of the phase, expected {count}")
+    instants = ends[-count:] - lead
+    if instants[0] < time[0]:
+        raise GainError("the first read lies before the record")
+    return [np.interp(instants, time, signal) for signal in signals]
 
 
 def chord_gains(output, error):

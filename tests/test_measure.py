@@ -226,31 +226,39 @@ def test_chord_gains_reject_bad_reads(change):
         gain.chord_gains(*change(output, error))
 
 
-def hold_record(samples=12, lag=3e-9):
-    """ph1d high from tick 0.5 to tick 2 of each sample, FRAME high in sample 0's
-    ticks 2 to 5, and an output that steps by sample in phase 2."""
+def hold_record(samples=12, kick=5e-3):
+    """ph1 high from tick 0.5 to tick 2 of each sample, an output that steps
+    by sample in phase 2, and a kick on the output in the 10 ns after each
+    phase 1 ends, as the switches that ph1d drives give it."""
     step = 1e-9
     start = 2e-6
-    time = np.arange(0, start + (samples + 1) * 1e-6, step)
+    time = np.arange(0, start + samples * 1e-6 + 0.2e-6, step)
     position = (time - start) % 1e-6
     index = np.floor((time - start) / 1e-6)
-    ph1d = np.where((position >= 125e-9 + lag) & (position < 500e-9 + lag), VDD, 0.0)
-    frame = np.where((time >= start + 0.5e-6) & (time < start + 1.5e-6), VDD, 0.0)
+    ph1 = np.where((position >= 125e-9) & (position < 500e-9), VDD, 0.0)
     output = np.where(index >= 0, 0.01 * index + np.where(position >= 625e-9, 0.005, 0.0), 0.0)
-    return time, ph1d, frame, output, -output / 1000
+    output = output + np.where((position >= 500e-9) & (position < 510e-9), kick, 0.0)
+    return time, ph1, output, -output / 1000
 
 
-def test_hold_reads_start_after_sample_zero():
-    time, ph1d, frame, output, error = hold_record()
-    read_output, read_error = gain.hold_reads(time, ph1d, frame, output, error, VDD, 10)
-    assert read_output == pytest.approx(0.01 * np.arange(1, 11), abs=1e-9)
+def test_reads_before_falls_take_the_last_edges_and_miss_the_kick():
+    time, ph1, output, error = hold_record()
+    read_output, read_error = gain.reads_before_falls(time, ph1, [output, error], VDD, 10, 20e-9)
+    assert read_output == pytest.approx(0.01 * np.arange(2, 12), abs=1e-9)
     assert read_error == pytest.approx(-read_output / 1000)
 
 
-def test_hold_reads_fail_without_frame_or_samples():
-    time, ph1d, frame, output, error = hold_record()
+def test_reads_on_the_edge_would_see_the_kick():
+    time, ph1, output, error = hold_record()
+    read_output, = gain.reads_before_falls(time, ph1, [output], VDD, 10, -2e-9)
+    assert read_output - 0.01 * np.arange(2, 12) == pytest.approx(5e-3, abs=1e-9)
+
+
+def test_reads_before_falls_fail_on_short_records():
+    time, ph1, output, error = hold_record()
     with pytest.raises(gain.GainError):
-        gain.hold_reads(time, ph1d, np.zeros_like(frame), output, error, VDD, 10)
+        gain.reads_before_falls(time, ph1, [output], VDD, 30, 20e-9)
     with pytest.raises(gain.GainError):
-        gain.hold_reads(time, ph1d, frame, output, error, VDD, 13)
+        gain.reads_before_falls(time, np.zeros_like(ph1), [output], VDD, 1, 20e-9)
+
 
