@@ -7,15 +7,16 @@ int1_reset: first-integrator reset from its largest state
 * high for its phase 1 alone, and the residual is read in the gap that
 * follows, and again after a phase 2 with no input.
 
+.include ../circuits/bias.spice
 .include ../circuits/int1.spice
 
 .param vdd=1.8
 .param d='vdd < 1.7 ? 6n : (vdd < 1.9 ? 3.5n : 2.5n)'
-.param ibias='vdd < 1.7 ? 6.4u : (vdd < 1.9 ? 10u : 14.2u)'
 .param t0=11u
-.param cisl=30p
-.param cint='24.96p*(vdd < 1.7 ? 1.115 : (vdd < 1.9 ? 1 : 0.89))'
-.param q1=5p q2='0.25*cint-q1'
+* plate steps on MIM islands of about 30 pF: 0.1667 V is 5 pC per side at tt,
+* and the two take the outputs 0.25 V from VDD/3 (0.25 V times Cint over the
+* island, 24.96 over 30), at every capacitance corner
+.param v1=0.1667 v2='0.208-v1'
 
 * ----------------------------------------------------------------------------
 * Supply, references and bias
@@ -25,21 +26,9 @@ Vsup   supply 0 pwl(0 0 0.5u {vdd})
 Rsup   supply vdd 1
 Vidut  vdd vdd_dut 0
 
-* buffered VDD/3 tap
-Vr3    vr3_src 0 {vdd/3}
-Rr3    vr3_src vr3 20
-
-* ladder taps with their own impedance (67.5 and 30 kOhm at tt) and decoupling
-Vc3    vcm3_src 0 {vdd/3}
-Rc3    vcm3_src vcm3 67.5k
-Cc3    vcm3 0 5.4p
-Vc9    vcm9_src 0 {vdd/9}
-Rc9    vcm9_src vcm9 30k
-Cc9    vcm9 0 5.4p
-
-* ib as the bias block gives it at tt and ff_hot (10 and 14.2 uA), and
-* 6.4 uA at ss_cold, below the block's own 7.1 uA, as a margin
-Ibd    ibd 0 {ibias}
+XBIAS  vdd 0 ibd ib2 ib3 vr3 vcm3 vcm9 vqt bias
+XLD2   ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD3   ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Phases through kit-cell drivers
@@ -64,8 +53,8 @@ XBxb   0      0 0 vdd vdd xb   sky130_fd_sc_hd__buf_2
 * Island and its switches
 * ----------------------------------------------------------------------------
 
-.subckt island VSS sum plate vr3 ph1 ph2 cisl=30p
-Cisl  top   plate {cisl}
+.subckt island VSS sum plate vr3 ph1 ph2
+XCI   top   plate sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
 XS1   top   ph1   vr3   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XS2   top   ph2   sum   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends island
@@ -73,16 +62,16 @@ XS2   top   ph2   sum   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96
 .param tr1='t0+1.5u+3*d'  tf1='t0+2.125u+3*d'
 .param tr2='t0+2.5u+3*d'  tf2='t0+3.125u+3*d'
 Vpla   pla_src 0 pwl(0 0
-+ {tr1} 0 {tr1+2n} {q1/cisl} {tf1} {q1/cisl} {tf1+2n} 0
-+ {tr2} 0 {tr2+2n} {q2/cisl} {tf2} {q2/cisl} {tf2+2n} 0)
++ {tr1} 0 {tr1+2n} {v1} {tf1} {v1} {tf1+2n} 0
++ {tr2} 0 {tr2+2n} {v2} {tf2} {v2} {tf2+2n} 0)
 Rpla   pla_src pla 50
 Vplb   plb_src 0 pwl(0 0
-+ {tr1} 0 {tr1+2n} {-q1/cisl} {tf1} {-q1/cisl} {tf1+2n} 0
-+ {tr2} 0 {tr2+2n} {-q2/cisl} {tf2} {-q2/cisl} {tf2+2n} 0)
++ {tr1} 0 {tr1+2n} {-v1} {tf1} {-v1} {tf1+2n} 0
++ {tr2} 0 {tr2+2n} {-v2} {tf2} {-v2} {tf2+2n} 0)
 Rplb   plb_src plb 50
 
-XISA   0 sa  pla vr3 ph1 ph2 island cisl={cisl}
-XISB   0 sb  plb vr3 ph1 ph2 island cisl={cisl}
+XISA   0 sa  pla vr3 ph1 ph2 island
+XISB   0 sb  plb vr3 ph1 ph2 island
 
 * ----------------------------------------------------------------------------
 * Output loads
@@ -91,10 +80,10 @@ XISB   0 sb  plb vr3 ph1 ph2 island cisl={cisl}
 .subckt loads VSS y ph1 ph2 ph1d ph2d vcm3 vcm9
 XS1   y     ph1d  p2    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2   p2    ph2d  vcm3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-C2    p2    vcm9  0.6p
+XC2   p2    vcm9  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 XS3   y     ph1   pq    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4   pq    ph2   vcm3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cq    pq    vcm3  0.3p
+XCq   pq    vcm3  sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 .ends loads
 
 XLA    0 y1a ph1 ph2 ph1d ph2d vcm3 vcm9 loads

@@ -1,200 +1,235 @@
-int1_step: first-integrator step response, settling and capacitor exchange
+int1_step: first-integrator settling, step response and exchange
 * ============================================================================
-* int1_step.sp  int1 overshoot, end-of-phase-2 error and exchange at full state
+* int1_step.sp  int1 settling, overshoot and exchange with bench phases
 * ============================================================================
-* XINT1 integrates 16 pF electrodes against trim code 31, the heaviest input
-* load. Its settling is read in samples 0 (b = 1) and 1 (b = 0) as the part
-* of the step that arrives after phase 2. Small differential steps (about
-* 8 mV at the output) are injected into the summing nodes 75 ns into phase 1
-* of sample 3, once its switching kicks have settled, and late in phase 2 of
-* sample 4, and common-mode steps into the outputs 75 ns into phase 1 of
-* sample 5 and in phase 2 of sample 6.
-* XINT1X has no input. Test capacitors set it to the largest state, y1a and
-* y1b 0.25 V either side of VDD/3, and its chopper is then toggled at the
-* start of 20 samples. Its gate voltages and the charge lost per exchange
-* are printed.
+* XDUT and XREF receive the same charge steps from a 30 pF island per side,
+* the heaviest summing-node load. The charge left on an island when phase 2
+* opens is lost, so the settling error of a step is XDUT's summing-node
+* difference at the end of phase 2, less its value once the loop has settled
+* in the next phase 1, over the plate step. Only XDUT takes the small steps,
+* and their responses are read as the difference of the two integrators,
+* which removes the switching kicks. Samples 10 and 11 change the chopper
+* state with the outputs at the top of their window.
 
 .include ../circuits/bias.spice
-.include ../circuits/frontend.spice
 .include ../circuits/int1.spice
-.include ../circuits/int2.spice
-.include ../circuits/quantizer.spice
-.include ../build/logic/cdc_logic_mixed.spice
-.include sensor.sp
 
 .param vdd=1.8
-.param t0=19.5u
+.param d='vdd < 1.7 ? 6n : (vdd < 1.9 ? 3.5n : 2.5n)'
+.param t0=11u
+
+* Plate steps of samples 1 to 4 and 9 on MIM islands of about 30 pF, so the
+* charge follows the capacitance corner as Cint does. v1 and v2 take the
+* outputs to the top of their window, 0.25 V from VDD/3 (v1 + v2 = 0.25 V
+* times Cint over the island, 24.96 over 30), v2 is the largest phase-2
+* charge, 5 pC per side at tt, and v9 takes the outputs there again for the
+* exchange.
+.param vtop=0.208 v2=0.1667 v1='vtop-v2' v3=-0.1667 v4=0.0333 v9='vtop-v1-v4'
 
 * ----------------------------------------------------------------------------
-* Supply, clock and control
+* Supply, references and bias
 * ----------------------------------------------------------------------------
 
-Vsup   supply 0 pwl(0 0 1u {vdd})
+Vsup   supply 0 pwl(0 0 0.5u {vdd})
 Rsup   supply vdd 1
-Vclk   clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
-Rclk   clk_src clk 50
-Vrst   rst_src 0 pwl(0 0 3.05u 0 3.051u {vdd})
-Rrst   rst_src rst_n 50
-Vtrim  trim_src 0 pwl(0 0 1u {vdd})
-Rtrim  trim_src trim_hi 50
-* RST_N rises at 3.05 us, between CLK edges, and sample k starts at t0 + k us,
-* where sample 0 is the one with FRAME. b changes in tick 1, while the DAC
-* tops sit on vcm.
-Vb     b_src 0 pwl(0 0 {t0+0.3u} 0 {t0+0.301u} {vdd} {t0+1.3u} {vdd} {t0+1.301u} 0 {t0+2.3u} 0 {t0+2.301u} {vdd} {t0+3.3u} {vdd} {t0+3.301u} 0)
-Rb     b_src b 50
+Vidut  vdd vdd_dut 0
+Viref  vdd vdd_ref 0
+
+* Each integrator takes ib1, vr3 and the ladder taps from its own bias block.
+XBIAS  vdd 0 ibd ib2 ib3 vr3 vcm3 vcm9 vqt bias
+XBIASR vdd 0 ibr ib2r ib3r vr3r vcm3r vcm9r vqtr bias
+XLD2   ib2  ib2  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD3   ib3  ib3  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD2R  ib2r ib2r vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLD3R  ib3r ib3r vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
-* Integrator with its front end and loads
+* Phases through kit-cell drivers
 * ----------------------------------------------------------------------------
 
-XBIAS  vdd 0 ib1 ib2 ib3 vcm vcm3 vcm9 vqt bias
-XLOG   vdd 0 clk rst_n 0 trim_hi trim_hi trim_hi trim_hi trim_hi trim_hi b
-+      ph1 ph2 ph1d ph2d lclk rst xa xb e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb
-+      bs frame trim0 trim1 trim2 trim3 trim4 ready cdc_logic
-XFE    vdd 0 e1 e2 sa sb vcm ph1 ph1d ph2 e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb frontend
-XINT1  vdd 0 sa sb y1a y1b ph1 ph2 rst xa xb ib1 vcm vcm3 vcm9 int1
-XINT2  vdd 0 y1a y1b y2a y2b ph1 ph2 ph1d ph2d rst ib2 vcm3 vcm9 int2
-XQ     vdd 0 y1a y1b y2a y2b ph1 ph2 lclk bq ib3 vcm3 vqt quantizer
-Vint   vi 0 0
-XSEN   e1 e2 vi sensor cs=16p
+Vph1   a_ph1  0 pulse(0 {vdd} 125n 1n 1n 374n 1u)
+Vph1d  a_ph1d 0 pulse(0 {vdd} {125n+d} 1n 1n 374n 1u)
+Vph2   a_ph2  0 pulse(0 {vdd} 625n 1n 1n 374n 1u)
+Vph2d  a_ph2d 0 pulse(0 {vdd} {625n+d} 1n 1n 374n 1u)
+* reset in phase 1 of the ten warm-up samples and of sample 0
+Brst   a_rst  0 v='time < t0 + 0.6u ? v(a_ph1) : 0'
+* chopper state changes at 125 ns of samples 10 and 11, break before make
+Vxa    a_xa 0 pwl(0 {vdd} {t0+10.125u} {vdd} {t0+10.126u} 0 {t0+11.125u+d} 0 {t0+11.126u+d} {vdd})
+Vxb    a_xb 0 pwl(0 0 {t0+10.125u+d} 0 {t0+10.126u+d} {vdd} {t0+11.125u} {vdd} {t0+11.126u} 0)
 
-* The same chain without steps. Each step response is read as the difference
-* of the two, which removes the sampling kicks of int2 and the quantizer.
-XBIASR vdd 0 ib1r ib2r ib3r vcmr vcm3r vcm9r vqtr bias
-XFER   vdd 0 e1r e2r sar sbr vcmr ph1 ph1d ph2 e1u_n e1d e2u_n e2d
-+      tca ta0 ta1 ta2 ta3 ta4 tha tcb tb0 tb1 tb2 tb3 tb4 thb fa fb frontend
-XINT1R vdd 0 sar sbr y1ar y1br ph1 ph2 rst xa xb ib1r vcmr vcm3r vcm9r int1
-XINT2R vdd 0 y1ar y1br y2ar y2br ph1 ph2 ph1d ph2d rst ib2r vcm3r vcm9r int2
-XQR    vdd 0 y1ar y1br y2ar y2br ph1 ph2 lclk bqr ib3r vcm3r vqtr quantizer
-XSENR  e1r e2r vi sensor cs=16p
+XBph1  a_ph1  0 0 vdd vdd ph1  sky130_fd_sc_hd__buf_2
+XBph1d a_ph1d 0 0 vdd vdd ph1d sky130_fd_sc_hd__buf_2
+XBph2  a_ph2  0 0 vdd vdd ph2  sky130_fd_sc_hd__buf_2
+XBph2d a_ph2d 0 0 vdd vdd ph2d sky130_fd_sc_hd__buf_2
+XBrst  a_rst  0 0 vdd vdd rst  sky130_fd_sc_hd__buf_2
+XBxa   a_xa   0 0 vdd vdd xa   sky130_fd_sc_hd__buf_2
+XBxb   a_xb   0 0 vdd vdd xb   sky130_fd_sc_hd__buf_2
 
-* differential steps into the summing nodes, 0.1 pF and 1 V
-Vds    ds_src 0 pwl(0 0 {t0+3.2u} 0 {t0+3.201u} 1 {t0+4.8u} 1 {t0+4.801u} 0)
+* ----------------------------------------------------------------------------
+* Island and its switches
+* ----------------------------------------------------------------------------
+* Each side's electrodes and DAC top plates form one island, tied to the tap
+* in phase 1 and to the summing node in phase 2. Its bottom plate moves with
+* pl, from 500 + 3d to 1125 + 3d ns of a sample, so it carries the charge of
+* that sample into phase 2.
+
+.subckt island VSS sum plate vr3 ph1 ph2
+XCI   top   plate sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
+XS1   top   ph1   vr3   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XS2   top   ph2   sum   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+.ends island
+
+.param tr1='t0+1.5u+3*d'  tf1='t0+2.125u+3*d'
+.param tr2='t0+2.5u+3*d'  tf2='t0+3.125u+3*d'
+.param tr3='t0+3.5u+3*d'  tf3='t0+4.125u+3*d'
+.param tr4='t0+4.5u+3*d'  tf4='t0+5.125u+3*d'
+.param tr9='t0+9.5u+3*d'  tf9='t0+10.125u+3*d'
+Vpla   pla_src 0 pwl(0 0
++ {tr1} 0 {tr1+2n} {v1} {tf1} {v1} {tf1+2n} 0
++ {tr2} 0 {tr2+2n} {v2} {tf2} {v2} {tf2+2n} 0
++ {tr3} 0 {tr3+2n} {v3} {tf3} {v3} {tf3+2n} 0
++ {tr4} 0 {tr4+2n} {v4} {tf4} {v4} {tf4+2n} 0
++ {tr9} 0 {tr9+2n} {v9} {tf9} {v9} {tf9+2n} 0)
+Rpla   pla_src pla 50
+Epla   plb_src 0 pla_src 0 -1
+Rplb   plb_src plb 50
+
+XISA   0 sa  pla vr3  ph1 ph2 island
+XISB   0 sb  plb vr3  ph1 ph2 island
+XISAR  0 sar pla vr3r ph1 ph2 island
+XISBR  0 sbr plb vr3r ph1 ph2 island
+
+* ----------------------------------------------------------------------------
+* Output loads
+* ----------------------------------------------------------------------------
+* int2 samples each output on 0.6 pF in phase 1 and returns the plate to
+* vcm3 in phase 2; the quantizer's a1 plates take 0.3 pF in phase 1.
+
+.subckt loads VSS y ph1 ph2 ph1d ph2d vcm3 vcm9
+XS1   y     ph1d  p2    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2   p2    ph2d  vcm3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC2   p2    vcm9  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+XS3   y     ph1   pq    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4   pq    ph2   vcm3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCq   pq    vcm3  sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+.ends loads
+
+XLA    0 y1a  ph1 ph2 ph1d ph2d vcm3 vcm9 loads
+XLB    0 y1b  ph1 ph2 ph1d ph2d vcm3 vcm9 loads
+XLAR   0 y1ar ph1 ph2 ph1d ph2d vcm3r vcm9r loads
+XLBR   0 y1br ph1 ph2 ph1d ph2d vcm3r vcm9r loads
+
+* ----------------------------------------------------------------------------
+* Integrators
+* ----------------------------------------------------------------------------
+
+XDUT   vdd_dut 0 sa  sb  y1a  y1b  ph1 ph2 rst xa xb ibd vr3 vcm3 vcm9 int1
+XREF   vdd_ref 0 sar sbr y1ar y1br ph1 ph2 rst xa xb ibr vr3r vcm3r vcm9r int1
+
+* small differential steps into the summing nodes, 0.1 pF and 1 V, 75 ns
+* into phase 1 of sample 5 and phase 2 of sample 6
+Vds    ds_src 0 pwl(0 0 {t0+5.2u} 0 {t0+5.201u} 1 {t0+6.7u} 1 {t0+6.701u} 0)
 Rds    ds_src ds 50
-Vdsn   dsn_src 0 pwl(0 0 {t0+3.2u} 0 {t0+3.201u} -1 {t0+4.8u} -1 {t0+4.801u} 0)
-Rdsn   dsn_src dsn 50
+Eds    dsn 0 ds 0 -1
 Cdsa   ds  sa 0.1p
 Cdsb   dsn sb 0.1p
 
-* common-mode steps into the outputs, 0.1 pF and 1 V
-Vcs    cs_src 0 pwl(0 0 {t0+5.2u} 0 {t0+5.201u} 1 {t0+6.8u} 1 {t0+6.801u} 0)
+* common-mode steps into the outputs, 0.1 pF and 1 V, in samples 7 and 8
+Vcs    cs_src 0 pwl(0 0 {t0+7.2u} 0 {t0+7.201u} 1 {t0+8.7u} 1 {t0+8.701u} 0)
 Rcs    cs_src cs 50
 Ccsa   cs y1a 0.1p
 Ccsb   cs y1b 0.1p
 
 * ----------------------------------------------------------------------------
-* Integrator for the exchange test, with its own loads
+* Records
 * ----------------------------------------------------------------------------
 
-* exchange controls: break before make, 125 ns apart, from sample 3 to 22
-Vxa    xa_src 0 pwl(0 {vdd}
-+ {t0+3u} {vdd} {t0+3.001u} 0 {t0+4.125u} 0 {t0+4.126u} {vdd} {t0+5u} {vdd} {t0+5.001u} 0 {t0+6.125u} 0 {t0+6.126u} {vdd}
-+ {t0+7u} {vdd} {t0+7.001u} 0 {t0+8.125u} 0 {t0+8.126u} {vdd} {t0+9u} {vdd} {t0+9.001u} 0 {t0+10.125u} 0 {t0+10.126u} {vdd}
-+ {t0+11u} {vdd} {t0+11.001u} 0 {t0+12.125u} 0 {t0+12.126u} {vdd} {t0+13u} {vdd} {t0+13.001u} 0 {t0+14.125u} 0 {t0+14.126u} {vdd}
-+ {t0+15u} {vdd} {t0+15.001u} 0 {t0+16.125u} 0 {t0+16.126u} {vdd} {t0+17u} {vdd} {t0+17.001u} 0 {t0+18.125u} 0 {t0+18.126u} {vdd}
-+ {t0+19u} {vdd} {t0+19.001u} 0 {t0+20.125u} 0 {t0+20.126u} {vdd} {t0+21u} {vdd} {t0+21.001u} 0 {t0+22.125u} 0 {t0+22.126u} {vdd})
-Rxa    xa_src xax 50
-Vxb    xb_src 0 pwl(0 0
-+ {t0+3.125u} 0 {t0+3.126u} {vdd} {t0+4u} {vdd} {t0+4.001u} 0 {t0+5.125u} 0 {t0+5.126u} {vdd} {t0+6u} {vdd} {t0+6.001u} 0
-+ {t0+7.125u} 0 {t0+7.126u} {vdd} {t0+8u} {vdd} {t0+8.001u} 0 {t0+9.125u} 0 {t0+9.126u} {vdd} {t0+10u} {vdd} {t0+10.001u} 0
-+ {t0+11.125u} 0 {t0+11.126u} {vdd} {t0+12u} {vdd} {t0+12.001u} 0 {t0+13.125u} 0 {t0+13.126u} {vdd} {t0+14u} {vdd} {t0+14.001u} 0
-+ {t0+15.125u} 0 {t0+15.126u} {vdd} {t0+16u} {vdd} {t0+16.001u} 0 {t0+17.125u} 0 {t0+17.126u} {vdd} {t0+18u} {vdd} {t0+18.001u} 0
-+ {t0+19.125u} 0 {t0+19.126u} {vdd} {t0+20u} {vdd} {t0+20.001u} 0 {t0+21.125u} 0 {t0+21.126u} {vdd} {t0+22u} {vdd} {t0+22.001u} 0)
-Rxb    xb_src xbx 50
+* differences as nodes, because ngspice saves no v(a,b) of saved nodes
+Bsd    sd    0 v='v(sa)-v(sb)'
+Byd    yd    0 v='v(y1a)-v(y1b)-v(y1ar)+v(y1br)'
+Byc    yc    0 v='(v(y1a)+v(y1b)-v(y1ar)-v(y1br))/2'
+By     ydut  0 v='v(y1a)-v(y1b)'
+Bghi   ghigh 0 v='max(v(xdut.ga),v(xdut.gb))'
+Bglo   glow  0 v='min(v(xdut.ga),v(xdut.gb))'
+Byhi   yhigh 0 v='max(v(y1a),v(y1b))'
 
-XINT1X vdd 0 sax sbx y1ax y1bx ph1 ph2 rst xax xbx ib1x vcm vcm3 vcm9 int1
-XINT2X vdd 0 y1ax y1bx y2ax y2bx ph1 ph2 ph1d ph2d rst ib2x vcm3 vcm9 int2
-XQX    vdd 0 y1ax y1bx y2ax y2bx ph1 ph2 lclk bqx ib3x vcm3 vqt quantizer
-XBIASX vdd 0 ib1x ib2x ib3x vcmx vcm3x vcm9x vqtx bias
-
-* preload: 5 pF and 1.25 V put 6.25 pC on each side in phase 1 of sample 1
-Vpa    pa_src 0 pwl(0 0 {t0+1.1u} 0 {t0+1.2u} 1.25)
-Rpa    pa_src pa 50
-Vpb    pb_src 0 pwl(0 0 {t0+1.1u} 0 {t0+1.2u} -1.25)
-Rpb    pb_src pb 50
-Cpa    pa sax 5p
-Cpb    pb sbx 5p
-
-* measured quantities as nodes, because ngspice saves no par() expression
-Bydiff  ydiff     0 v=v(y1a)-v(y1b)
-Bstep   dstep     0 v=v(y1a)-v(y1b)-v(y1ar)+v(y1br)
-Bcstep  cstep     0 v=(v(y1a)+v(y1b)-v(y1ar)-v(y1br))/2
-Byxdiff yxdiff    0 v=v(y1ax)-v(y1bx)
-Bglow   gate_low  0 v=min(v(xint1x.ga),v(xint1x.gb))
-Bghigh  gate_high 0 v=max(v(xint1x.ga),v(xint1x.gb))
-Byxlow  yx_low    0 v=min(v(y1ax),v(y1bx))
-Byxhigh yx_high   0 v=max(v(y1ax),v(y1bx))
-
-.options klu xtrtol=7
-.tran 2n {t0+23.6u} 0 20n
+.options reltol=1e-4 vntol=1e-7
+.tran 1n {t0+12u} 0 5n
 
 * ----------------------------------------------------------------------------
 * Settling at the end of phase 2
 * ----------------------------------------------------------------------------
+* Reads fall 1 ns before the phase edges leave their sources.
 
-* The previous sample's phase 2 ends a few ns after t0, so the phase-2 reads
-* start their count 0.1 us later.
-.meas tran ys0  find v(ydiff) when v(ph1d)='vdd/2' fall=1 td={t0}
-.meas tran yp0  find v(ydiff) when v(ph2)='vdd/2'  fall=1 td={t0+0.1u}
-.meas tran ys1  find v(ydiff) when v(ph1d)='vdd/2' fall=2 td={t0}
-.meas tran yp1  find v(ydiff) when v(ph2)='vdd/2'  fall=2 td={t0+0.1u}
-.meas tran ys2  find v(ydiff) when v(ph1d)='vdd/2' fall=3 td={t0}
-.meas tran settle_b1_pct param='100*abs((ys1-yp0)/(ys1-ys0))'
-.meas tran settle_b0_pct param='100*abs((ys2-yp1)/(ys2-ys1))'
+.meas tran s2e find v(sd) at={t0+2.999u}
+.meas tran s2h find v(sd) at={t0+3.499u}
+.meas tran s3e find v(sd) at={t0+3.999u}
+.meas tran s3h find v(sd) at={t0+4.499u}
+.meas tran s4e find v(sd) at={t0+4.999u}
+.meas tran s4h find v(sd) at={t0+5.499u}
+.meas tran err_up_pct   param='100*abs((s2e-s2h)/(2*v2))'
+.meas tran err_down_pct param='100*abs((s3e-s3h)/(2*v3))'
+.meas tran settle_large_pct param='max(err_up_pct,err_down_pct)'
+.meas tran settle_small_pct param='100*abs((s4e-s4h)/(2*v4))'
+.meas tran y_top_v max v(yhigh) from={t0+2.6u} to={t0+3u}
 
 * ----------------------------------------------------------------------------
 * Differential steps
 * ----------------------------------------------------------------------------
 
-.meas tran dp_before find v(dstep) at={t0+3.19u}
-.meas tran dp_max    max  v(dstep) from={t0+3.2u} to={t0+3.45u}
-.meas tran dp_min    min  v(dstep) from={t0+3.2u} to={t0+3.45u}
-.meas tran dp_final  find v(dstep) at={t0+3.47u}
+.meas tran dp_before find v(yd) at={t0+5.19u}
+.meas tran dp_max    max  v(yd) from={t0+5.2u} to={t0+5.45u}
+.meas tran dp_min    min  v(yd) from={t0+5.2u} to={t0+5.45u}
+.meas tran dp_final  find v(yd) at={t0+5.47u}
 .meas tran dp_sign param='(dp_final-dp_before)/abs(dp_final-dp_before)'
 .meas tran dp_overshoot_pct param='100*max(0.5*(1+dp_sign)*(dp_max-dp_final)+0.5*(1-dp_sign)*(dp_final-dp_min),0)/abs(dp_final-dp_before)'
 
-.meas tran dq_before find v(dstep) at={t0+4.79u}
-.meas tran dq_max    max  v(dstep) from={t0+4.8u} to={t0+4.98u}
-.meas tran dq_min    min  v(dstep) from={t0+4.8u} to={t0+4.98u}
-.meas tran dq_final  find v(dstep) at={t0+4.985u}
+.meas tran dq_before find v(yd) at={t0+6.69u}
+.meas tran dq_max    max  v(yd) from={t0+6.7u} to={t0+6.95u}
+.meas tran dq_min    min  v(yd) from={t0+6.7u} to={t0+6.95u}
+.meas tran dq_final  find v(yd) at={t0+6.97u}
 .meas tran dq_sign param='(dq_final-dq_before)/abs(dq_final-dq_before)'
 .meas tran dq_overshoot_pct param='100*max(0.5*(1+dq_sign)*(dq_max-dq_final)+0.5*(1-dq_sign)*(dq_final-dq_min),0)/abs(dq_final-dq_before)'
 
 * ----------------------------------------------------------------------------
 * Common-mode steps
 * ----------------------------------------------------------------------------
-
 * The common-mode feedback takes the step back out, so the overshoot is read
 * against the peak excursion: how far the output swings past its start.
-.meas tran cp_before find v(cstep) at={t0+5.19u}
-.meas tran cp_max    max  v(cstep) from={t0+5.2u} to={t0+5.45u}
-.meas tran cp_min    min  v(cstep) from={t0+5.2u} to={t0+5.45u}
+
+.meas tran cp_before find v(yc) at={t0+7.19u}
+.meas tran cp_max    max  v(yc) from={t0+7.2u} to={t0+7.45u}
+.meas tran cp_min    min  v(yc) from={t0+7.2u} to={t0+7.45u}
 .meas tran cp_overshoot_pct param='100*max(cp_before-cp_min,0)/abs(cp_max-cp_before)'
 
-.meas tran cq_before find v(cstep) at={t0+6.79u}
-.meas tran cq_max    max  v(cstep) from={t0+6.8u} to={t0+6.98u}
-.meas tran cq_min    min  v(cstep) from={t0+6.8u} to={t0+6.98u}
+.meas tran cq_before find v(yc) at={t0+8.69u}
+.meas tran cq_max    max  v(yc) from={t0+8.7u} to={t0+8.95u}
+.meas tran cq_min    min  v(yc) from={t0+8.7u} to={t0+8.95u}
 .meas tran cq_overshoot_pct param='100*max(cq_max-cq_before,0)/abs(cq_min-cq_before)'
 
 .meas tran overshoot_pct param='max(max(dp_overshoot_pct,dq_overshoot_pct),max(cp_overshoot_pct,cq_overshoot_pct))'
 
 * ----------------------------------------------------------------------------
-* Exchange at the largest state
+* Exchange at the top of the output window
 * ----------------------------------------------------------------------------
 
-.meas tran yx_before find v(yxdiff) at={t0+2.9u}
-.meas tran yx_after  find v(yxdiff) at={t0+22.9u}
-.meas tran exchange_loss_fc param='abs(yx_after-yx_before)/2*25e-12/20*1e15'
-.meas tran gate_min_v min v(gate_low) from={t0+2.9u} to={t0+23u}
-.meas tran gate_max_v max v(gate_high) from={t0+2.9u} to={t0+23u}
-.meas tran y1x_low_v  min v(yx_low) from={t0+2.9u} to={t0+23u}
-.meas tran y1x_high_v max v(yx_high) from={t0+2.9u} to={t0+23u}
+.meas tran yx0 find v(ydut) at={t0+10.1u}
+.meas tran yx1 find v(ydut) at={t0+10.499u}
+.meas tran yx2 find v(ydut) at={t0+11.499u}
+.meas tran exchange_step_mv param='1000*max(abs(yx1-yx0),abs(yx2-yx1))'
+.meas tran exchange_gate_min_v min v(glow)  from={t0+10.1u} to={t0+11.9u}
+.meas tran exchange_gate_max_v max v(ghigh) from={t0+10.1u} to={t0+11.9u}
+
+* ----------------------------------------------------------------------------
+* Supply
+* ----------------------------------------------------------------------------
+
+.meas tran idd_ua_avg avg i(Vidut) from={t0+4u} to={t0+5u}
+.meas tran idd_ua param='1e6*idd_ua_avg'
 
 .control
 set num_threads=1
-save v(ph1d) v(ph2) v(ydiff) v(dstep) v(cstep) v(yxdiff) v(gate_low) v(gate_high) v(yx_low) v(yx_high)
+save v(sd) v(yd) v(yc) v(ydut) v(ghigh) v(glow) v(yhigh) i(Vidut)
 run
 quit
 .endc
