@@ -13,6 +13,9 @@ from runs import MISMATCH, PAD, ROOT, capacitances, code_levels, core_netlist, e
 
 SAMPLES = 200
 
+# the decision that the logic reports and feeds back in sample 0
+FIRST_BIT = 0
+
 # electrode, residual target. 16 pF electrodes take the positive residual,
 # because at the high MIM corner code 31 cannot reach 0.9 pF above them.
 RUNS = [("4p", 4e-12, -0.9e-12), ("8p", 8e-12, 0.0), ("16p", 16e-12, 0.9e-12)]
@@ -43,6 +46,7 @@ def main():
     run_parallel([(name, run) for name, _cx, _code, run in jobs])
 
     worst = 0.0
+    first_bit_errors = 0
     for name, cx_input, code, run in jobs:
         record = records.read(run / "record.txt", ["clk", "frame", "bs"])
         bits = bitstream.read_bits(record["time"], record["clk"], record["frame"], record["bs"], vdd, SAMPLES)
@@ -54,6 +58,8 @@ def main():
         print(f"mean_{name} = {measured:.4f}")
         print(f"ideal_{name} = {ideal:.4f}")
         worst = max(worst, abs(measured - ideal))
+        first_bit_errors += int(bits[0] != FIRST_BIT)
+    print(f"first_bit_errors = {first_bit_errors}")
     print(f"mean_error = {worst:.5f}")
 
 
