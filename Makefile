@@ -5,7 +5,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout layout_png sim test unit signoff diagram crossed clean
+.PHONY: all logic layout layout_png sim test unit signoff diagram crossed solver clean
 
 all: logic layout
 
@@ -73,6 +73,10 @@ diagram:
 # shortest block benches at crossed corners, outside CI
 crossed: logic
 	$(PYTHON) scripts/crossed_corners.py
+
+# modulator mean under the sign-off and a tight solver setting, outside CI
+solver: logic
+	$(PYTHON) scripts/solver_check.py
 
 clean:
 	rm -rf build

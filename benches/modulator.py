@@ -2,6 +2,7 @@
 # modulator.py  three whole-converter runs at DC inputs, in parallel
 # ============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -20,6 +21,12 @@ FIRST_BIT = 0
 # because at the high MIM corner code 31 cannot reach 0.9 pF above them.
 RUNS = [("4p", 4e-12, -0.9e-12), ("8p", 8e-12, 0.0), ("16p", 16e-12, 0.9e-12)]
 
+# Solver settings of the sign-off runs. The solver check of
+# scripts/solver_check.py sets CDC_OPTIONS (commas for spaces), CDC_MAXSTEP
+# and CDC_RUNS.
+OPTIONS = "klu xtrtol=7"
+MAXSTEP = "20n"
+
 
 def main():
     folder, header, netlist, vdd = environment()
@@ -31,8 +38,17 @@ def main():
     print(f"ch_ff = {ch * 1e15:.4f}")
     print(f"cp_ff = {cp * 1e15:.2f}")
 
+    options = os.environ.get("CDC_OPTIONS", OPTIONS).replace(",", " ")
+    maxstep = os.environ.get("CDC_MAXSTEP", MAXSTEP)
+    chosen = os.environ.get("CDC_RUNS", ",".join(name for name, _cs, _target in RUNS)).split(",")
+    unknown = set(chosen) - {name for name, _cs, _target in RUNS}
+    if unknown:
+        raise SystemExit(f"modulator: no run named {', '.join(sorted(unknown))}")
+
     jobs = []
     for name, cs, target in RUNS:
+        if name not in chosen:
+            continue
         cx_input = converter.input_capacitance(cs, MISMATCH * cs, cp)
         code = converter.nearest_code(cx_input, target, cu, ch)
         run = folder / f"run_{name}"
@@ -40,7 +56,8 @@ def main():
         (run / "run.sp").write_text(fill(ROOT / "benches" / "modulator_run.sp", {
             "HEADER": header, "NETLIST": netlist, "CORE": core,
             "LOGIC": ROOT / "build" / "logic" / "cdc_logic_mixed.spice",
-            "SENSOR": ROOT / "benches" / "sensor.sp", "CS": name, "PAD": PAD, "CODE": code_levels(code)}))
+            "SENSOR": ROOT / "benches" / "sensor.sp", "CS": name, "PAD": PAD, "CODE": code_levels(code),
+            "OPTIONS": options, "MAXSTEP": maxstep}))
         jobs.append((name, cx_input, code, run))
 
     run_parallel([(name, run) for name, _cx, _code, run in jobs])

@@ -29,8 +29,8 @@ Vint   vi 0 0
 Cbs    bs    0 5p
 Cframe frame 0 5p
 
-.options klu xtrtol=7
-.tran 2n 221u 0 20n
+.options @OPTIONS@
+.tran 2n 221u 0 @MAXSTEP@
 
 .control
 set num_threads=1
