@@ -6,71 +6,103 @@
 # Ports, in the order of the int1 subcircuit
 # ----------------------------------------------------------------------------
 
-set ports {VDD VSS sa sb y1a y1b ph1 ph2 rst xa xb ib vcm vcm3 vcm9}
+set ports {VDD VSS sa sb y1a y1b ph1 ph2 rst xa xb ib vr3 vcm3 vcm9}
 
 # ----------------------------------------------------------------------------
-# Transistors, one row from left to right
+# Transistors, two rows that face the channel between them
 # ----------------------------------------------------------------------------
-# Width is per finger, in um. A device split into units has a line a unit,
-# and the units add up to the schematic width. M1 and M2 form ABBA.
+# Width is per finger, in um, and the last column is the bulk. A device split
+# into units has a line a unit, and the units add up to the schematic width.
+# The OTA output is y1a for outn and y1b for outp.
 
-set transistors {
-    SR5   n   0.5   0.15  1   ga     rst    vcm9
-    SR6   n   0.5   0.15  1   gb     rst    vcm9
-    M1a   p   10    0.35  4   fa     ga     tail
-    M2a   p   10    0.35  4   fb     gb     tail
-    M2b   p   10    0.35  4   fb     gb     tail
-    M1b   p   10    0.35  4   fa     ga     tail
-    M0    p   8     1     8   tail   ib     VDD
-    MB0   p   5     1     2   ib     ib     VDD
-    MB1   p   5     1     1   vbn1   ib     VDD
-    MB3   p   5     1     1   vbn2   ib     VDD
-    MB7   p   0.85  1     1   vbp2   vbp2   VDD
-    MB2   n   2.5   1     1   vbn1   vbn1   VSS
-    MB6   n   2.5   1     1   vbp2   vbn1   VSS
-    MB4   n   0.42  1.4   1   vbn2   vbn2   VSS
-    M3    n   8     1     4   fa     vcmfb  VSS
-    M4    n   8     1     4   fb     vcmfb  VSS
-    M5    n   5     0.5   4   ob     vbn2   fa
-    M6    n   5     0.5   4   oa     vbn2   fb
-    M7    p   8     1     4   pa     ib     VDD
-    M8    p   8     1     4   pb     ib     VDD
-    M9    p   8     0.5   4   ob     vbp2   pa
-    M10   p   8     0.5   4   oa     vbp2   pb
-    S1    n   0.5   0.15  1   ra     ph1    vcm3
-    S2    n   0.5   0.15  1   rb     ph1    vbn1
-    S3    n   0.5   0.15  1   rc     ph1    vcm3
-    S4    n   0.5   0.15  1   rd     ph1    vbn1
-    S5    n   0.5   0.15  1   ra     ph2    oa
-    S6    n   0.5   0.15  1   rb     ph2    vcmfb
-    S7    n   0.5   0.15  1   rc     ph2    ob
-    S8    n   0.5   0.15  1   rd     ph2    vcmfb
-    SR1   n   4     0.15  1   sa     rst    vcm
-    SR2   n   4     0.15  1   sb     rst    vcm
-    SR3   n   4     0.15  1   y1a    rst    y1b
-    SX1   n   6     0.15  4   ta     xa     sa
-    SX2   n   6     0.15  4   tb     xa     sb
-    SX3   n   6     0.15  4   ta     xb     sb
-    SX4   n   6     0.15  4   tb     xb     sa
-    SO1   n   6     0.15  4   y1a    xa     ob
-    SO2   n   6     0.15  4   y1b    xa     oa
-    SO3   n   6     0.15  4   y1a    xb     oa
-    SO4   n   6     0.15  4   y1b    xb     ob
+# below the channel: nMOS chopper and cascodes, sinks, boosters and bias
+set row_below {
+    IA1   n   1     0.15  1    xan    xa     VSS    VSS
+    IA2   p   2     0.15  1    xan    xa     VDD    VDD
+    IB1   n   1     0.15  1    xbn    xb     VSS    VSS
+    IB2   p   2     0.15  1    xbn    xb     VDD    VDD
+    SN1   n   10    0.15  1    da     xbn    ca     VSS
+    SN2   n   10    0.15  1    db     xbn    cb     VSS
+    SN3   n   10    0.15  1    da     xan    cb     VSS
+    SN4   n   10    0.15  1    db     xan    ca     VSS
+    M5    n   10    0.5   20   y1a    vga    ca     VSS
+    M6    n   10    0.5   20   y1b    vgb    cb     VSS
+    BT1   p   5     1     1    bta    ib     VDD    VDD
+    BA1   p   10    1     1    vga    ca     bta    bta
+    BA2   p   10    1     1    bda    vcm9   bta    bta
+    BA3   n   2     2     1    bda    bda    VSS    VSS
+    BA4   n   2     2     1    vga    bda    VSS    VSS
+    BT2   p   5     1     1    btb    ib     VDD    VDD
+    BB1   p   10    1     1    vgb    cb     btb    btb
+    BB2   p   10    1     1    bdb    vcm9   btb    btb
+    BB3   n   2     2     1    bdb    bdb    VSS    VSS
+    BB4   n   2     2     1    vgb    bdb    VSS    VSS
+    M3    n   10    1     53   da     vbn1   VSS    VSS
+    M4    n   10    1     53   db     vbn1   VSS    VSS
+    MB0   p   5     1     4    ib     ib     VDD    VDD
+    MB1   p   5     1     1    vbn1   ib     VDD    VDD
+    MB2   n   10    1     1    vbn1   vbn1   VSS    VSS
+    MB6   n   10    1     1    vbp2   vbn1   VSS    VSS
+    MB7   p   1     4     1    vbp2   vbp2   VDD    VDD
+}
+
+# above the channel: the pair, the pMOS side and every switch that meets a
+# capacitor
+set row_above {
+    SR5   n   0.5   0.15  1    ga     rst    vcm9   VSS
+    SR6   n   0.5   0.15  1    gb     rst    vcm9   VSS
+    M1a   p   12.5  0.7   10   da     ga     tail   tail
+    M2a   p   12.5  0.7   10   db     gb     tail   tail
+    M2b   p   12.5  0.7   10   db     gb     tail   tail
+    M1b   p   12.5  0.7   10   da     ga     tail   tail
+    M0    p   5     1     48   tail   ib     VDD    VDD
+    SX1   n   12    0.15  2    ta     xa     sa     VSS
+    SX2   n   12    0.15  2    tb     xa     sb     VSS
+    SX3   n   12    0.15  2    ta     xb     sb     VSS
+    SX4   n   12    0.15  2    tb     xb     sa     VSS
+    SR1   n   8     0.15  1    sa     rst    vr3    VSS
+    SR2   n   8     0.15  1    sb     rst    vr3    VSS
+    SR3   n   8     0.15  1    y1a    rst    y1b    VSS
+    SPa   n   4     0.15  1    xpa    ph1    VSS    VSS
+    SPb   n   4     0.15  1    xpb    ph1    VSS    VSS
+    S1    n   0.5   0.15  1    ra     ph1    vcm3   VSS
+    S2    n   0.5   0.15  1    rb     ph1    ib     VSS
+    S3    n   0.5   0.15  1    rc     ph1    vcm3   VSS
+    S4    n   0.5   0.15  1    rd     ph1    ib     VSS
+    S5    n   0.5   0.15  1    ra     ph2    y1b    VSS
+    S6    n   0.5   0.15  1    rb     ph2    vcmfb  VSS
+    S7    n   0.5   0.15  1    rc     ph2    y1a    VSS
+    S8    n   0.5   0.15  1    rd     ph2    vcmfb  VSS
+    M7    p   5     1     27   pa     vcmfb  VDD    VDD
+    M8    p   5     1     27   pb     vcmfb  VDD    VDD
+    SP1   p   10    0.15  2    pa     xb     qa     VDD
+    SP2   p   10    0.15  2    pb     xb     qb     VDD
+    SP3   p   10    0.15  2    pa     xa     qb     VDD
+    SP4   p   10    0.15  2    pb     xa     qa     VDD
+    M9    p   10    1     10   y1a    vbp2   qa     VDD
+    M10   p   10    1     10   y1b    vbp2   qb     VDD
 }
 
 # ----------------------------------------------------------------------------
-# Capacitors, one band from left to right above the channel
+# Capacitors, a band above the upper row
 # ----------------------------------------------------------------------------
 # Square MIM units of the given side in um, stacked in a column. The top
-# plate comes first.
+# plate comes first. Each side of the circuit has its own column of groups,
+# from the channel upwards.
 
-set capacitors {
-    CC1   31.5  2   sa     ga
-    CC2   31.5  2   sb     gb
-    CS1   10    1   oa     vcmfb
-    CS2   10    1   ob     vcmfb
-    CR1   7     1   ra     rb
-    CR2   7     1   rc     rd
+set stacks {
+    {
+        CC1   31.5  2   ga     sa
+        CXa   31.5  2   y1a    xpa
+        CS2   15.8  1   y1a    vcmfb
+        CR2   15.8  1   rc     rd
+    }
+    {
+        CC2   31.5  2   gb     sb
+        CXb   31.5  2   y1b    xpb
+        CS1   15.8  1   y1b    vcmfb
+        CR1   15.8  1   ra     rb
+    }
 }
 
 # Cint_a and Cint_b: columns of two units in ABBA order, ringed by dummies
@@ -89,11 +121,13 @@ set cint_columns {
 set reach        0.7    ;# guard-ring centre line to gate link or body via
 set device_gap   1.0    ;# body via to the next device's gate link
 set cap_gap      4.0    ;# between MIM bottom plates, room for two drops
+set group_gap    4.0    ;# between groups of one column
 set drop_width   1.0
-set track_width  0.5
+set drop_pitch   1.5    ;# between neighbouring m4 drops in one gap
+set track_width  0.4
 set power_width  2.0
-set track_space  0.5
-set edge         3.0    ;# port labels sit this far left of the first device
+set track_space  0.4
+set jumper_pitch 0.8
 
 # ----------------------------------------------------------------------------
 # Drawing primitives
@@ -126,10 +160,11 @@ proc via3 {x y half} {
     rect m4   [expr {$x - $half - 0.005}] [expr {$y - 0.165}] [expr {$x + $half + 0.005}] [expr {$y + 0.165}]
 }
 
-# a terminal that reaches its channel track from below on m2 or from above on m4
-proc pin {net x y layer} {
+# a terminal that reaches its channel track on m2 from a row or on m4 from
+# the capacitor band
+proc pin {net side x y layer} {
     global pins
-    lappend pins [list $net $x $y $layer]
+    lappend pins [list $net $side $x $y $layer]
 }
 
 proc place {cell name x y} {
@@ -142,18 +177,24 @@ proc place {cell name x y} {
 # Kit cells
 # ----------------------------------------------------------------------------
 # Every cell is made before the top cell is loaded, because the generator
-# leaves the box in the cell that it drew last.
+# leaves the box in the cell that it drew last. A guard ring is li all round
+# and takes m1 only where it is asked to, so each row gets its own cells with
+# m1 on the side that faces the channel.
 
 set cells [dict create]
-foreach {name type w l nf drain gate source} $transistors {
-    set key "mos $type $w $l $nf"
-    if {![dict exists $cells $key]} {
-        dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
-            w $w l $l nf $nf topc 1 botc 1 viagt 100]
+foreach {side devices ring_via} [list below $row_below viagt above $row_above viagb] {
+    foreach {name type w l nf drain gate source body} $devices {
+        set key "mos $type $w $l $nf $side"
+        if {![dict exists $cells $key]} {
+            dict set cells $key [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
+                w $w l $l nf $nf topc 1 botc 1 $ring_via 100]
+        }
     }
 }
 set mim_kinds [list $cint_side 1 $cint_side 2 $cint_side 4]
-foreach {name side units top bottom} $capacitors {lappend mim_kinds $side $units}
+foreach stack $stacks {
+    foreach {name side units top bottom} $stack {lappend mim_kinds $side $units}
+}
 foreach {side units} $mim_kinds {
     set key "mim $side $units"
     if {![dict exists $cells $key]} {
@@ -169,82 +210,126 @@ set pins {}
 # ----------------------------------------------------------------------------
 # Channel tracks
 # ----------------------------------------------------------------------------
-# One m3 track a net, ports first, so each net's track height is known before
-# anything is placed.
+# One m3 track a net and side. The lower row's tracks all lie below the
+# upper row's, so that the m2 drops of the two rows never overlap. A net met
+# on both sides has a track in each half, joined by an m2 jumper left of the
+# rows.
 
-set nets $ports
-set terminals [concat \
-    {*}[lmap {name type w l nf drain gate source} $transistors {list $drain $gate $source}] \
-    {*}[lmap {name side units top bottom} $capacitors {list $top $bottom}] \
-    $cint_columns]
-foreach net $terminals {
-    if {$net ni $nets} {lappend nets $net}
+proc terminals {devices} {
+    set nets {}
+    foreach {name type w l nf drain gate source body} $devices {
+        lappend nets $drain $gate $source $body
+    }
+    return $nets
 }
+
+proc without {nets drop} {
+    set kept {}
+    foreach net $nets {
+        if {$net ni $drop && $net ni $kept} {lappend kept $net}
+    }
+    return $kept
+}
+
+set power {VSS VDD}
+set below [without [terminals $row_below] {}]
+set above [concat $ports [terminals $row_above] $cint_columns]
+foreach stack $stacks {
+    foreach {name side units top bottom} $stack {lappend above $top $bottom}
+}
+set above [without $above {}]
+set shared [lmap net $below {if {$net ni $above} continue; set net}]
+set signals [without $shared $power]
+
+# Summing nodes, pair gates and Cint top plates lie between quiet tracks,
+# side b mirroring side a, so that no clock track runs beside them and both
+# sides see the same load.
+set guarded {vcmfb ta vcm3 sa ga tail gb sb vr3 tb}
+
+set lower [concat $power [without $below $shared] $signals]
+set upper [concat $signals [without $above [concat $shared $guarded]] $guarded [lreverse $power]]
 
 set y 0.5
-foreach net $nets {
-    set width [expr {$net in {VDD VSS} ? $power_width : $track_width}]
-    dict set track $net [list [expr {$y + $width / 2.0}] $width]
-    set y [expr {$y + $width + $track_space}]
+foreach {half nets} [list below $lower above $upper] {
+    foreach net $nets {
+        set width [expr {$net in $power ? $power_width : $track_width}]
+        foreach side [expr {$net in $shared ? $half : "below above"}] {
+            dict set track "$net $side" [list [expr {$y + $width / 2.0}] $width]
+        }
+        set y [expr {$y + $width + $track_space}]
+    }
 }
-set band_bottom [expr {$y + 1.0}]
+set channel_top [expr {$y + 0.1}]
 
 # ----------------------------------------------------------------------------
-# Transistor row
+# Transistor rows
 # ----------------------------------------------------------------------------
-# Guard-ring tops line up at y = 0 under the channel. Every terminal leaves
-# upwards on m2: source and drain from each column, the gate from a link left
-# of the ring, the body from a stub right of it.
+# Every guard ring meets the channel side of its row on one line. Each
+# terminal leaves towards the channel on m2: source and drain from each
+# column, the gate from a link left of the ring, the body from a stub right
+# of it.
 
-set x 0.0
-foreach {name type w l nf drain gate source} $transistors {
-    set cell [dict get $cells "mos $type $w $l $nf"]
-    lassign [cellname list property $cell FIXED_BBOX] bx0 by0 bx1 by1
-    set rx [expr {$bx1 / 200.0}]
-    set ry [expr {$by1 / 200.0}]
-    set link $x
-    set ox [expr {$link + $reach + $rx}]
-    set oy [expr {-$ry}]
-    place $cell $name $ox $oy
+proc row {devices side base} {
+    global cells reach device_gap
+    set dir [expr {$side eq "below" ? 1 : -1}]
+    set x 0.0
+    set height 0.0
+    foreach {name type w l nf drain gate source body} $devices {
+        set cell [dict get $cells "mos $type $w $l $nf $side"]
+        lassign [cellname list property $cell FIXED_BBOX] bx0 by0 bx1 by1
+        set rx [expr {$bx1 / 200.0}]
+        set ry [expr {$by1 / 200.0}]
+        set height [expr {max($height, 2 * $ry)}]
+        set link $x
+        set ox [expr {$link + $reach + $rx}]
+        set oy [expr {$base - $dir * $ry}]
+        place $cell $name $ox $oy
 
-    # finger pitch as the generator rounds it
-    set half [expr {($nf > 1 ? max($l, 0.185) : $l) / 2.0 + 0.145}]
-    set pitch [expr {2 * ceil($half * 200 - 1e-6) / 200.0}]
+        # finger pitch as the generator rounds it
+        set half [expr {($nf > 1 ? max($l, 0.185) : $l) / 2.0 + 0.145}]
+        set pitch [expr {2 * ceil($half * 200 - 1e-6) / 200.0}]
 
-    # source and drain columns
-    set yc [expr {$oy + $w / 2.0 - 0.18}]
-    for {set i 0} {$i <= $nf} {incr i} {
-        set xc [expr {$ox + ($i - $nf / 2.0) * $pitch}]
-        via1 $xc $yc
-        pin [expr {$i % 2 ? $source : $drain}] $xc $yc m2
+        # source and drain columns
+        set yc [expr {$oy + $dir * ($w / 2.0 - 0.18)}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xc [expr {$ox + ($i - $nf / 2.0) * $pitch}]
+            via1 $xc $yc
+            pin [expr {$i % 2 ? $source : $drain}] $side $xc $yc m2
+        }
+
+        # gate straps at both ends, joined left of the ring; fingers under
+        # 0.26 um alternate their contacts between the ends
+        set pad_y [expr {$w / 2.0 + ($type eq "p" ? 0.32 : 0.275)}]
+        set pad_half [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
+        set alternate [expr {$nf > 1 && $l < 0.26}]
+        set top_end $link
+        set bottom_end $link
+        for {set j 0} {$j < $nf} {incr j} {
+            set xg [expr {$ox + ($j - ($nf - 1) / 2.0) * $pitch + $pad_half}]
+            if {!$alternate || $j % 2} {set top_end $xg}
+            if {!$alternate || !($j % 2)} {set bottom_end $xg}
+        }
+        rect m1 [expr {$link - 0.13}] [expr {$oy + $pad_y - 0.115}] $top_end [expr {$oy + $pad_y + 0.115}]
+        rect m1 [expr {$link - 0.13}] [expr {$oy - $pad_y - 0.115}] $bottom_end [expr {$oy - $pad_y + 0.115}]
+        rect m1 [expr {$link - 0.13}] [expr {$oy - $pad_y - 0.115}] [expr {$link + 0.13}] [expr {$oy + $pad_y + 0.115}]
+        via1 $link [expr {$oy + $dir * $pad_y}]
+        pin $gate $side $link [expr {$oy + $dir * $pad_y}] m2
+
+        # body tie from the ring's channel side
+        set tie [expr {$ox + $rx + $reach}]
+        rect m1 [expr {$ox + $rx - 0.4}] [expr {$base - 0.115}] [expr {$tie + 0.13}] [expr {$base + 0.115}]
+        via1 $tie $base
+        pin $body $side $tie $base m2
+
+        set x [expr {$tie + $device_gap}]
     }
-
-    # gate straps at both ends, joined left of the ring; fingers under
-    # 0.26 um alternate their contacts between the ends
-    set pad_y [expr {$w / 2.0 + ($type eq "p" ? 0.32 : 0.275)}]
-    set pad_half [expr {max($l - 0.16, 0.17) / 2.0 + 0.06}]
-    set alternate [expr {$nf > 1 && $l < 0.26}]
-    set top_end $link
-    set bottom_end $link
-    for {set j 0} {$j < $nf} {incr j} {
-        set xg [expr {$ox + ($j - ($nf - 1) / 2.0) * $pitch + $pad_half}]
-        if {!$alternate || $j % 2} {set top_end $xg}
-        if {!$alternate || !($j % 2)} {set bottom_end $xg}
-    }
-    rect m1 [expr {$link - 0.13}] [expr {$oy + $pad_y - 0.115}] $top_end [expr {$oy + $pad_y + 0.115}]
-    rect m1 [expr {$link - 0.13}] [expr {$oy - $pad_y - 0.115}] $bottom_end [expr {$oy - $pad_y + 0.115}]
-    rect m1 [expr {$link - 0.13}] [expr {$oy - $pad_y - 0.115}] [expr {$link + 0.13}] [expr {$oy + $pad_y}]
-    via1 $link [expr {$oy + $pad_y}]
-    pin $gate $link [expr {$oy + $pad_y}] m2
-
-    # body tie from the ring's top side
-    set body [expr {$ox + $rx + $reach}]
-    rect m1 [expr {$ox + $rx - 0.4}] -0.115 [expr {$body + 0.13}] 0.115
-    via1 $body 0
-    pin [expr {$type eq "p" ? "VDD" : "VSS"}] $body 0 m2
-
-    set x [expr {$body + $device_gap}]
+    return [list $x $height]
 }
+
+lassign [row $row_below below 0.0] below_length
+set upper_base [expr {$channel_top + 0.5}]
+lassign [row $row_above above $upper_base] above_length above_height
+set band_bottom [expr {$upper_base + $above_height + 1.5}]
 
 # ----------------------------------------------------------------------------
 # Capacitor band
@@ -252,7 +337,8 @@ foreach {name type w l nf drain gate source} $transistors {
 # The generator centres a column on its origin, with the plate offset 0.73 um
 # left of it and the bottom-plate via strip on the right. Drops to the channel
 # are m4: the top plate's in the gap on the left, the bottom plate's in the
-# gap on the right, both jogging out of the lowest unit.
+# gap on the right, both jogging out of the lowest unit. In a stack the k-th
+# group from the bottom takes the k-th drop out from the column.
 
 proc mim_column {name side units x_left y_bottom} {
     global cells
@@ -263,18 +349,25 @@ proc mim_column {name side units x_left y_bottom} {
     return [list $ox $oy]
 }
 
-proc mim_drops {name side units x_left y_bottom top bottom} {
-    global drop_width
-    lassign [mim_column $name $side $units $x_left $y_bottom] ox oy
-    set x_right [expr {$x_left + $side + 1.86}]
-    set jog0 [expr {$y_bottom + 0.7}]
-    set jog1 [expr {$jog0 + $drop_width}]
-    set top_x [expr {$x_left - 0.5 - $drop_width / 2.0}]
-    set bottom_x [expr {$x_right + 0.5 + $drop_width / 2.0}]
-    rect m4 [expr {$top_x - $drop_width / 2.0}] $jog0 [expr {$ox - 0.73 - $side / 2.0 + 1.0}] $jog1
-    rect m4 [expr {$x_right - 0.5}] $jog0 [expr {$bottom_x + $drop_width / 2.0}] $jog1
-    pin $top $top_x $jog1 m4
-    pin $bottom $bottom_x $jog1 m4
+proc mim_stack {groups x_left y_bottom} {
+    global drop_width drop_pitch group_gap
+    set widest [tcl::mathfunc::max {*}[lmap {name side units top bottom} $groups {set side}]]
+    set x_right [expr {$x_left + $widest + 1.86}]
+    set y $y_bottom
+    set k 0
+    foreach {name side units top bottom} $groups {
+        mim_column $name $side $units $x_left $y
+        set jog0 [expr {$y + 0.7}]
+        set jog1 [expr {$jog0 + $drop_width}]
+        set top_x [expr {$x_left - 0.5 - $drop_width / 2.0 - $k * $drop_pitch}]
+        set bottom_x [expr {$x_right + 0.5 + $drop_width / 2.0 + $k * $drop_pitch}]
+        rect m4 [expr {$top_x - $drop_width / 2.0}] $jog0 [expr {$x_left + 1.2}] $jog1
+        rect m4 [expr {$x_left + $side + 1.36}] $jog0 [expr {$bottom_x + $drop_width / 2.0}] $jog1
+        pin $top above $top_x $jog1 m4
+        pin $bottom above $bottom_x $jog1 m4
+        set y [expr {$y + $units * ($side + 1.6) + $group_gap}]
+        incr k
+    }
     return $x_right
 }
 
@@ -291,13 +384,16 @@ proc mim_dummy {name side units x_left y_bottom drop} {
         set xd [expr {$ox - 0.73}]
         set yd [expr {$y_bottom + 1.2 + $drop_width}]
         rect m4 [expr {$xd - $drop_width / 2.0}] [expr {$y_bottom + 1.2}] [expr {$xd + $drop_width / 2.0}] $yd
-        pin VSS $xd $yd m4
+        pin VSS above $xd $yd m4
     }
 }
 
+# side-a and side-b stacks, with room for a drop a group on either side
+set groups [expr {[llength [lindex $stacks 0]] / 5}]
+set fan [expr {0.5 + $groups * $drop_pitch}]
 set x 0.0
-foreach {name side units top bottom} $capacitors {
-    set x [expr {[mim_drops $name $side $units $x $band_bottom $top $bottom] + $cap_gap}]
+foreach stack $stacks {
+    set x [expr {[mim_stack $stack [expr {$x + $fan}] $band_bottom] + $fan}]
 }
 
 # Cint ring: dummy columns at both ends, dummy rows above and below
@@ -311,7 +407,7 @@ set c 0
 foreach {top bottom} $cint_columns {
     incr c
     mim_dummy CD${c}a $cint_side 1 $x $band_bottom 1
-    mim_drops CI$c $cint_side 2 $x [expr {$band_bottom + $pitch_y}] $top $bottom
+    mim_stack [list CI$c $cint_side 2 $top $bottom] $x [expr {$band_bottom + $pitch_y}]
     mim_dummy CD${c}b $cint_side 1 $x [expr {$band_bottom + 3 * $pitch_y}] 0
     set x [expr {$x + $pitch_x}]
 }
@@ -328,27 +424,44 @@ for {set c 0} {$c < $columns - 1} {incr c} {
 # Channel wiring and ports
 # ----------------------------------------------------------------------------
 
-foreach net $nets {
-    set span($net) {}
+set edge [expr {1.5 + [llength $shared] * $jumper_pitch + 1.0}]
+foreach key [dict keys $track] {
+    set span([dict get $track $key]) {}
 }
 foreach p $pins {
-    lappend span([lindex $p 0]) [lindex $p 1]
+    lassign $p net side xp
+    lappend span([dict get $track "$net $side"]) $xp
 }
 
-foreach net $nets {
-    lassign [dict get $track $net] yt width
-    set x0 [expr {[tcl::mathfunc::min {*}$span($net)] - 0.5}]
-    set x1 [expr {[tcl::mathfunc::max {*}$span($net)] + 0.5}]
-    if {$net in $ports} {set x0 [expr {-$edge}]}
+# jumpers between the two halves of a shared net
+set xj -1.5
+foreach net $shared {
+    set y0 [lindex [dict get $track "$net below"] 0]
+    set y1 [lindex [dict get $track "$net above"] 0]
+    via2 $xj $y0
+    via2 $xj $y1
+    rect m2 [expr {$xj - 0.14}] $y0 [expr {$xj + 0.14}] $y1
+    lappend span([dict get $track "$net below"]) $xj
+    lappend span([dict get $track "$net above"]) $xj
+    set xj [expr {$xj - $jumper_pitch}]
+}
+foreach net $ports {
+    lappend span([dict get $track "$net above"]) [expr {0.5 - $edge}]
+}
+
+foreach key [array names span] {
+    lassign $key yt width
+    set x0 [expr {[tcl::mathfunc::min {*}$span($key)] - 0.5}]
+    set x1 [expr {[tcl::mathfunc::max {*}$span($key)] + 0.5}]
     rect m3 $x0 [expr {$yt - $width / 2.0}] $x1 [expr {$yt + $width / 2.0}]
 }
 
 foreach p $pins {
-    lassign $p net xp yp layer
-    set yt [lindex [dict get $track $net] 0]
+    lassign $p net side xp yp layer
+    set yt [lindex [dict get $track "$net $side"] 0]
     if {$layer eq "m2"} {
         via2 $xp $yt
-        rect m2 [expr {$xp - 0.14}] $yp [expr {$xp + 0.14}] $yt
+        rect m2 [expr {$xp - 0.14}] [expr {min($yp, $yt)}] [expr {$xp + 0.14}] [expr {max($yp, $yt)}]
     } else {
         via3 $xp $yt [expr {$drop_width / 2.0 - 0.1}]
         rect m4 [expr {$xp - $drop_width / 2.0}] [expr {$yt - 0.165}] [expr {$xp + $drop_width / 2.0}] $yp
@@ -357,7 +470,7 @@ foreach p $pins {
 
 set index 0
 foreach net $ports {
-    lassign [dict get $track $net] yt width
+    lassign [dict get $track "$net above"] yt width
     rect m3 [expr {-$edge}] [expr {$yt - $width / 2.0}] [expr {1.0 - $edge}] [expr {$yt + $width / 2.0}]
     label $net c m3
     port make [incr index]

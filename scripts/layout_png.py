@@ -10,7 +10,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "layout" / "int1.gds"
 OUTPUT = ROOT / "doc" / "int1_layout.png"
-WIDTH, HEIGHT = 1000, 560
+WIDTH, HEIGHT = 1000, 660
 
 # GDS layer, datatype: fill colour
 COLOURS = {
