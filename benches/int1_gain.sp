@@ -5,9 +5,9 @@ int1_gain: first-integrator DC gain in switched-capacitor operation
 * int1 alone with its converter loads: a 30 pF MIM island per side for the
 * electrodes and the full trim DAC on its summing nodes, int2's sampling
 * capacitors and the quantizer's sum on its outputs, and ib1 and vr3 from the
-* bias block. After ten reset samples the island steps walk the outputs up
-* in four steps to about +0.42 V differential, down in eight to about
-* -0.42 V and back up in four. Each step is 1.31 pC per side, and island and
+* bias block. After ten reset samples the island steps walk the outputs out
+* in four steps to about 0.42 V differential, across in eight to about
+* the other sign and back in four. Each step is 1.31 pC per side, and island and
 * Cint are both MIM, so the range holds at every capacitance corner.
 * int1_gain_post.py reads the outputs and the summing-node and gate
 * differences 20 ns before each phase 1 ends, when int1 holds and no switch
