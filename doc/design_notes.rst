@@ -36,10 +36,10 @@ The first plate drive followed ph2d, so the plates returned to their phase-1
 level when ph2d fell. At that moment ph2 had opened and ph1 had not closed, so
 the top plates floated, and with b = 1 the A-side tops were pushed to about
 2.6 V. Their pMOS switch and junctions conducted, and each such sample lost
-0.08 V of int1 output in the hold phase. The plates now move only on ph1d
-edges: to the phase-2 level as ph1d falls, back as ph1d rises after ph1 has put
-the tops on vcm. A trim code loaded by TRIM_LD reaches the plates at the start
-of tick 1 for the same reason.
+0.08 V of int1 output in the hold phase. The plates then moved only on ph1d
+edges, and now on pl (1.11): to the phase-2 level after the island has
+closed, back after ph1 has put the tops on the tap. A trim code loaded by
+TRIM_LD reaches the plates in phase 1 for the same reason.
 
 1.3 Electrode and trim charges reaching the summing node apart
 --------------------------------------------------------------
@@ -183,28 +183,44 @@ default and did not prevent it, and the other runs of that day (about
 2,000 us in all) ran through. The fault is ngspice's and repeats for the
 same deck; the run reports no value, and its row stays open.
 
-1.10 Modulator at ss_cold (open)
---------------------------------
+1.10 Modulator at ss_cold
+-------------------------
 
-The sign-off run of 2026-12-20 read the modulator at ss_cold at 0.980,
-0.640 and 0.365 for its 16, 8 and 4 pF runs against ideals of 0.677, 0.497
-and 0.289, while tt and ff_hot were within 0.024. The error grows with the
-electrode, so the 16 pF load at 1.62 V and -40 C, which the second review
-of the plan asked for, shows a real fault.
+The sign-off run of 2026-12-20 (first circuit) read the modulator at ss_cold
+at 0.980, 0.640 and 0.365 for its 16, 8 and 4 pF runs against ideals of
+0.677, 0.497 and 0.289, while tt and ff_hot were within 0.024. A debug copy
+of int1_gain found the feedback DAC delivering 52 % of 2 Cfb VDD at ss_cold
+(88 % at tt). Two faults combined. The DAC top-plate and summing-node
+switches sat at VDD/2, where a CMOS switch has almost no conduction at
+ss_cold, and the plate drivers (a 0.5/1 um nMOS and a 1.25/1 um pMOS into
+about 2 pF) could not finish their swing within the phase.
 
-A debug copy of int1_gain with trim code 19 (the modulator's 16 pF code at
-ss_cold), saving the internal nodes, ran 12 samples at tt and at ss_cold.
-The difference between a b = 0 and a b = 1 sample, which should be
-2 Cfb VDD, was 6.3 pC at tt against 7.2 pC expected (88 %), but 3.75 pC
-at ss_cold against 7.2 pC (52 %), while the mean of the two samples was
-close to the input charge (1.7 against 1.55 pC). The feedback DAC therefore
-delivers about half its charge at ss_cold. Its plates, like those of C0
-and the large trim bits, are driven by fe_drvl, whose final stage is a
-0.5/1 um nMOS and a 1.25/1 um pMOS into about 2 pF, and at ss_cold such a
-stage cannot finish the swing within the 500 ns from ph1d falling to the
-end of phase 2. The drivers were made slow so that the island closes
-before the plates move (1.3). Stronger final stages, with the plates held
-until the island has closed (1.8), are the next step; neither was run yet.
+The summing nodes, the DAC top-plate reference and the int1 reset now sit
+on a buffered VDD/3 tap (2.5), the drivers are stronger (2.6), and the
+plates move once a sample, after the island has closed (1.11). A single
+``signoff sim`` run of the modulator at ss_cold on the schematic then read
+0.300, 0.505 and 0.685 against 0.294, 0.499 and 0.674 (0.011), and the
+front-end charge bench delivers 99.998 % of 2 Cfb VDD there.
+
+1.11 Gap sequence
+-----------------
+
+The gap between phase 1 and phase 2 is now a sequence made by the phase
+generator: ph1 falls, ph1d falls, isl joins each electrode to its DAC top
+plates, pl moves the plates, and ph2 joins the island to the summing node.
+Each step is ten clkdlybuf4s50_1 cells after the one before. The phases
+bench (kit cells, single runs) read steps of at least 2.63 ns at ff_hot and
+a sequence of 18.6 ns from ph1 to the plates at ss_cold.
+
+Two faults were found in the RTL by the sequence test of
+``tests/test_logic.py``. The chopper first moved on the clock edge that
+starts phase 1, so xa fell 0.06 ns before ph1 rose. The exchange now
+follows the chopper by one lag chain, inside phase 1. The feedback plate,
+with b = 0, took the new chopper state at tick 0.5 while pl was still high,
+so it moved at the start of phase 1 with the top plates only then
+reaching the tap. Both plate muxes now take chop_plate, which holds still
+while pl is high, on their phase-2 input. This sequence is the third phase
+that 1.8 asked for.
 
 2. Blocks
 =========
@@ -219,6 +235,16 @@ a mirrored unit of core current with a weak pull-up switches it off. The
 w = 0.42, l = 20 pMOS bin has a negative Pclm at ss and -40 C, so the pull-up
 is four l = 8 devices in series. The ladder current was raised to about 6 uA at
 tt after the 21.6 pF of tap decoupling gave a 1.7 us settling time constant.
+
+The buffered VDD/3 tap vr3 cannot use an input pair at VDD/3 at ss_cold,
+where a pMOS needs about 1.11 V of source-gate voltage. An nMOS pair
+compares the ladder's VDD/2 node with vr3 lifted by a res_high_po divider
+to VDD/2. The first version took 700 ns to settle a 1.5 pC step into 30 pF
+to 5 mV at ss_cold, because a 0.5 um diode against a 5 um output gave a
+mirror ratio of 2.2 instead of 10. Equal 1 um fingers fixed it. At l = 0.15 um the
+mirror ratios came out 28 to 81 (13 to 49 uA quiescent), and at 0.5 um a
+50 fC step overshot by 17 % at ss_cold. l = 0.3 um with 12 times outputs
+gives 3.8 %. The buffer adds 9.0 uA (16.2 uW) at tt.
 
 2.2 Quantizer
 -------------
@@ -247,6 +273,47 @@ its 0.42/0.5 um pMOS. The lag cells are clkdlybuf4s50_1. A binary tick counter
 would glitch lclk on the 01 to 10 step, so the tick counter is a 2-bit Johnson
 counter. Yosys merged tha with tca while half is held at 1, which a SPICE port
 list cannot express, so each such output gets its own buffer.
+
+2.5 Front end
+-------------
+
+With the tops on vr3 the excitation charge and the plate returns kick the
+tap. Side A's plates rise through pMOS while side B's fall through nMOS,
+not in step, and with 4 um pMOS in the final stages vr3 jumped by 160 mV
+at ff_hot when the plates returned in phase 1. At 3.2 um it jumps by
+21, 79 and 100 mV (ss_cold, tt, ff_hot) for about 30 ns and is back within
+5 mV before the phase ends. At 2.5 um ss_cold swung to -44 mV and the
+plates took 81 ns to settle. The front-end charge bench reads the tap
+within 0.74 mV at the end of every phase.
+
+The feedback plate's charge is 0.24 % low at ff_hot, from leakage of the
+off excitation switches onto the island between isl and ph2. That is a
+gain error below 0.001 of the mean, and is accepted.
+
+2.6 OTA1 and int1
+-----------------
+
+Long cascodes (l = 3 um) over long sinks (l = 6 um) gave about 76 dB, but
+the fold-node pole fell to about 50 MHz, mostly from the sinks' gate-drain
+capacitance at 0.2 V of drain voltage. Phase 1, where only Cint and a
+small summing-node capacitance close the loop, then had about 10 degrees of
+phase margin, and a small step overshot by more than 100 %. At 0.2 V the
+sink's output conductance was about 18 uS whatever its length, so only
+headroom helps there. OTA1 now has short devices with gain boosters on its
+nMOS cascodes and a 4 pF load on each output in phase 1 only.
+
+The mirror ratios were off by up to 19 % between single-finger and
+multi-finger devices, so every mirror uses equal fingers with nf. The
+switched-capacitor CMFB removed only a third of its error each sample
+from power-up, and refresh capacitors equal to the sense capacitors now
+halve it each sample. The output chopper moved from the outputs, where an
+nMOS at the top of the window is near 4.5 kOhm at ss_cold, to the fold nodes
+and the pMOS load drains, where every switch has more than 1.3 V of drive.
+
+int1 draws 268.5 uA at tt (about 483 uW) against the plan's 245 uA,
+because the tail has 48 fingers for 35 uA a side of slew at ss_cold with
+a bench bias of 6.4 uA. The bias block gives 7.1 uA there, for which 44
+fingers would do. This was left with its margin.
 
 3. Benches
 ==========
@@ -323,3 +390,38 @@ itself, after its feedthrough spike, settled to its final value in 25 ns
 without passing it. The differential and common-mode phase-1 steps now go in
 75 ns into phase 1, once the kicks have settled, as the deck describes.
 
+3.7 int1 gain read on a switching edge
+--------------------------------------
+
+The first int1_gain read 75.9 and 74.4 dB at ss_cold and ff_hot, about 10 dB
+above OTA1's own open-loop gain. It read the outputs and the summing nodes
+at the ph1d falling edge, interpolated at VDD/2, in the middle of the kick
+from the switches that ph1d drives. At that instant ga - gb moved by about
+100 uV and the outputs by about 0.5 mV, as large as the static error, and
+the kick partly cancelled the trend of the error with the output. A debug
+copy of that bench on the old circuits, read 10 ns earlier, gave 61.6 and
+60.6 dB, in line with the old OTA1's 61 to 65.6 dB. The bench is now a
+block bench that reads 20 ns before phase 1 ends, while int1 holds.
+
+3.8 Charge and capacitance measurements in the front-end bench
+--------------------------------------------------------------
+
+``.meas integ`` with a 2 ns maximum step read the feedback charge at tt as
+99.3 % (99.97 % at a 0.25 ns step). The bench integrates the currents with
+controlled sources onto 1 pF meters instead, which read 100.00 % at 2 ns.
+At ff_hot the operating-point leakage through a meter's 1 Tohm resistor
+charged it to -1.1 MV, so the meters start at 0 V through ``.ic``. A copy of
+the electrode node read 1515 fF at ff_hot, because the off excitation
+switches leak 1.1 to 1.35 uA at 105 C. The electrode capacitance is now
+read over a 20 ns ramp with the leakage at both levels taken out, in the
+front-end bench and in the capacitance run of cdc_tt and the modulator.
+
+3.9 Scratch runs against signoff's settings
+-------------------------------------------
+
+signoff runs ngspice with ``ngbehavior=hsa``. A scratch deck without it
+gave 156.3 against 143.9 uA of OTA1 current and 34.0 against 32.8 uA of
+slew at ss_cold, so scratch runs copy signoff's ``.spiceinit``. Under hsa
+every DC point needs gmin stepping, and the switched-capacitor CMFB node
+has no DC path, so ota1_open holds the CMFB node with a bench servo found
+from a transient, and its DC sweeps are coarse.
