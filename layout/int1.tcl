@@ -122,6 +122,7 @@ set reach        0.7    ;# guard-ring centre line to gate link or body via
 set device_gap   1.0    ;# body via to the next device's gate link
 set cap_gap      4.0    ;# between MIM bottom plates, room for two drops
 set group_gap    4.0    ;# between groups of one column
+set gate_gap     10.0   ;# above a gate's group, clear of the next plate's edge
 set drop_width   1.0
 set drop_pitch   1.5    ;# between neighbouring m4 drops in one gap
 set track_width  0.4
@@ -167,9 +168,13 @@ proc pin {net side x y layer} {
     lappend pins [list $net $side $x $y $layer]
 }
 
-proc place {cell name x y} {
+proc place {cell name x y {flip 0}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [u $x] [u $y]
+    if {$flip} {
+        getcell $cell h child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    }
     identify $name
 }
 
@@ -243,8 +248,9 @@ set signals [without $shared $power]
 
 # Summing nodes, pair gates and Cint top plates lie between quiet tracks,
 # side b mirroring side a, so that no clock track runs beside them and both
-# sides see the same load.
-set guarded {vcmfb ta vcm3 sa ga tail gb sb vr3 tb}
+# sides see the same load. The gate tracks flank vr3, which is static,
+# because gb's track runs further than ga's.
+set guarded {vcmfb ta vcm3 sa ga vr3 gb sb tail tb}
 
 set lower [concat $power [without $below $shared] $signals]
 set upper [concat $signals [without $above [concat $shared $guarded]] $guarded [lreverse $power]]
@@ -336,37 +342,66 @@ set band_bottom [expr {$upper_base + $above_height + 1.5}]
 # ----------------------------------------------------------------------------
 # The generator centres a column on its origin, with the plate offset 0.73 um
 # left of it and the bottom-plate via strip on the right. Drops to the channel
-# are m4: the top plate's in the gap on the left, the bottom plate's in the
-# gap on the right, both jogging out of the lowest unit. In a stack the k-th
-# group from the bottom takes the k-th drop out from the column.
+# are m4: the top plate's in the gap on the outer side, the bottom plate's in
+# the gap on the inner side, both jogging out of the lowest unit. In a stack
+# the k-th group from the bottom takes the k-th drop out from the column.
+# Side b's stack is mirrored, so the pair between the stacks meets only
+# bottom-plate drops and the output drops lie outside both gate tracks.
 
-proc mim_column {name side units x_left y_bottom} {
+# A gate floats while int1 holds, so a drop of these nets has a VSS drop in
+# the next slot out, from the top of its group to below the gate tracks.
+set shielded {ga gb}
+set gate_floor [expr {[tcl::mathfunc::min {*}[lmap net $shielded {
+    lindex [dict get $track "$net above"] 0}]] - 1.0}]
+
+proc mim_column {name side units x_left y_bottom {flip 0}} {
     global cells
     set cell [dict get $cells "mim $side $units"]
     set ox [expr {$x_left + $side / 2.0 + 0.93}]
     set oy [expr {$y_bottom + ($units * ($side + 1.6) - 1.2) / 2.0}]
-    place $cell $name $ox $oy
+    place $cell $name $ox $oy $flip
     return [list $ox $oy]
 }
 
-proc mim_stack {groups x_left y_bottom} {
-    global drop_width drop_pitch group_gap
+# m4 in stack coordinates, measured from the top-plate edge of the column
+proc stack_m4 {edge sense u0 y0 u1 y1} {
+    set x0 [expr {$edge + $sense * $u0}]
+    set x1 [expr {$edge + $sense * $u1}]
+    rect m4 [expr {min($x0, $x1)}] $y0 [expr {max($x0, $x1)}] $y1
+}
+
+proc mim_stack {groups x_left y_bottom {mirror 0}} {
+    global drop_width drop_pitch group_gap gate_gap shielded gate_floor
     set widest [tcl::mathfunc::max {*}[lmap {name side units top bottom} $groups {set side}]]
     set x_right [expr {$x_left + $widest + 1.86}]
+    set edge [expr {$mirror ? $x_right : $x_left}]
+    set sense [expr {$mirror ? -1 : 1}]
     set y $y_bottom
     set k 0
+    set slot 0
     foreach {name side units top bottom} $groups {
-        mim_column $name $side $units $x_left $y
+        set x_column [expr {$mirror ? $x_right - $side - 1.86 : $x_left}]
+        mim_column $name $side $units $x_column $y $mirror
+        set y_top [expr {$y + $units * ($side + 1.6)}]
         set jog0 [expr {$y + 0.7}]
         set jog1 [expr {$jog0 + $drop_width}]
-        set top_x [expr {$x_left - 0.5 - $drop_width / 2.0 - $k * $drop_pitch}]
-        set bottom_x [expr {$x_right + 0.5 + $drop_width / 2.0 + $k * $drop_pitch}]
-        rect m4 [expr {$top_x - $drop_width / 2.0}] $jog0 [expr {$x_left + 1.2}] $jog1
-        rect m4 [expr {$x_left + $side + 1.36}] $jog0 [expr {$bottom_x + $drop_width / 2.0}] $jog1
-        pin $top above $top_x $jog1 m4
-        pin $bottom above $bottom_x $jog1 m4
-        set y [expr {$y + $units * ($side + 1.6) + $group_gap}]
+        set top_u [expr {-0.5 - $drop_width / 2.0 - $slot * $drop_pitch}]
+        set bottom_u [expr {$widest + 1.86 + 0.5 + $drop_width / 2.0 + $k * $drop_pitch}]
+        stack_m4 $edge $sense [expr {$top_u - $drop_width / 2.0}] $jog0 1.2 $jog1
+        stack_m4 $edge $sense [expr {$side + 1.36}] $jog0 [expr {$bottom_u + $drop_width / 2.0}] $jog1
+        pin $top above [expr {$edge + $sense * $top_u}] $jog1 m4
+        pin $bottom above [expr {$edge + $sense * $bottom_u}] $jog1 m4
+        if {$top in $shielded} {
+            incr slot
+            set shield_u [expr {$top_u - $drop_pitch}]
+            set shield_x [expr {$edge + $sense * $shield_u}]
+            stack_m4 $edge $sense [expr {$shield_u - $drop_width / 2.0}] $gate_floor \
+                [expr {$shield_u + $drop_width / 2.0}] $y_top
+            pin VSS above $shield_x $jog1 m4
+        }
+        set y [expr {$y_top + ($top in $shielded ? $gate_gap : $group_gap)}]
         incr k
+        incr slot
     }
     return $x_right
 }
@@ -388,13 +423,17 @@ proc mim_dummy {name side units x_left y_bottom drop} {
     }
 }
 
-# side-a and side-b stacks, with room for a drop a group on either side
+# Side a's gate drop lands on ga's leftmost pin in the row, so that the
+# gate track ends at its drop. Each gap takes a drop a group, and the
+# top-plate side one more for the shield.
 set groups [expr {[llength [lindex $stacks 0]] / 5}]
-set fan [expr {0.5 + $groups * $drop_pitch}]
-set x 0.0
-foreach stack $stacks {
-    set x [expr {[mim_stack $stack [expr {$x + $fan}] $band_bottom] + $fan}]
-}
+set bottom_fan [expr {0.5 + $groups * $drop_pitch}]
+set top_fan [expr {$bottom_fan + $drop_pitch}]
+set first_gate [tcl::mathfunc::min {*}[lmap p [lsearch -all -inline -index 0 $pins ga] {
+    lindex $p 2}]]
+set x [expr {$first_gate + 0.5 + $drop_width / 2.0}]
+set x [expr {[mim_stack [lindex $stacks 0] $x $band_bottom] + 2 * $bottom_fan}]
+set x [expr {[mim_stack [lindex $stacks 1] $x $band_bottom 1] + $top_fan}]
 
 # Cint ring: dummy columns at both ends, dummy rows above and below
 set pitch_y [expr {$cint_side + 1.6}]
