@@ -15,6 +15,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,13 +29,25 @@ SETTINGS = {
 }
 
 
-def write_config(path, run):
-    lines = ['include = "signoff/cdc.toml"', ""]
-    for name, (options, maxstep) in SETTINGS.items():
-        lines += ["[[bench]]", f'name    = "solver_{name}"',
-                  f'command = "CDC_RUNS={run} CDC_OPTIONS={options} CDC_MAXSTEP={maxstep} python3 benches/modulator.py"',
-                  f"cell    = {CELLS}", "minutes = 240", ""]
+def write_config(path, name, run):
+    options, maxstep = SETTINGS[name]
+    lines = ['include = "signoff/cdc.toml"', "",
+             "[[bench]]", f'name    = "solver_{name}"',
+             f'command = "CDC_RUNS={run} CDC_OPTIONS={options} CDC_MAXSTEP={maxstep} python3 benches/modulator.py"',
+             f"cell    = {CELLS}", "minutes = 240", ""]
     path.write_text("\n".join(lines))
+
+
+def simulate(name, corner, run):
+    """One setting at one corner, with a configuration of its own so that
+    parallel runs do not share a run folder."""
+    config = FOLDER / f"solver_{name}_{corner}.toml"
+    write_config(config, name, run)
+    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), f"solver_{name}",
+                           "--corner", corner, "--samples", "0"],
+                          cwd=ROOT, capture_output=True, text=True)
+    (FOLDER / f"{name}.{corner}.txt").write_text(done.stdout + done.stderr)
+    return mean_of(done.stdout, run)
 
 
 def mean_of(text, run):
@@ -49,17 +62,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     FOLDER.mkdir(parents=True, exist_ok=True)
+    jobs = [(name, corner) for corner in args.corner for name in SETTINGS]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = dict(zip(jobs, pool.map(lambda job: simulate(*job, args.run), jobs)))
+
     failed = 0
     for corner in args.corner:
-        means = {}
-        for name in SETTINGS:
-            config = FOLDER / f"solver_{name}.toml"
-            write_config(config, args.run)
-            done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), f"solver_{name}",
-                                   "--corner", corner, "--samples", "0"],
-                                  cwd=ROOT, capture_output=True, text=True)
-            (FOLDER / f"{name}.{corner}.txt").write_text(done.stdout + done.stderr)
-            means[name] = mean_of(done.stdout, args.run)
+        means = {name: results[(name, corner)] for name in SETTINGS}
         if None in means.values():
             print(f"{corner}: a run printed no mean, see {FOLDER}")
             failed += 1
