@@ -16,6 +16,7 @@ int1_gain: first-integrator DC gain in switched-capacitor operation
 
 .include ../circuits/bias.spice
 .include ../circuits/int1.spice
+.include int1_loads.sp
 
 .param vdd=1.8
 * lag of one delay chain of the phase generator (phases bench: about 2.6,
@@ -58,17 +59,6 @@ XBxb   0      0 0 vdd vdd xb   sky130_fd_sc_hd__buf_2
 * ----------------------------------------------------------------------------
 * Islands
 * ----------------------------------------------------------------------------
-* Each side's electrodes and DAC top plates form one island, on the tap in
-* phase 1 and on the summing node in phase 2. Its bottom plate moves at
-* step 4 of the gap sequence, 500 + 3d ns into a sample, and returns in
-* the next phase 1.
-
-.subckt island VSS sum plate vr3 ph1 ph2
-XCI   top   plate sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
-XS1   top   ph1   vr3   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XS2   top   ph2   sum   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-.ends island
-
 * Sample k of the walk (k = 0 at t0) moves the plates by +step, -step or
 * not at all from 500 + 3d ns to 1125 + 3d ns, so each plate returns to its
 * phase-1 level once the top is back on the tap. The direction changes only
@@ -86,17 +76,6 @@ XISB   0 sb plb_r vr3 ph1 ph2 island
 * ----------------------------------------------------------------------------
 * Output loads
 * ----------------------------------------------------------------------------
-* int2 samples each output on 0.6 pF in phase 1 and returns the plate to
-* vcm3 in phase 2; the quantizer's a1 plates take 0.3 pF in phase 1.
-
-.subckt loads VSS y ph1 ph2 ph1d ph2d vcm3 vcm9
-XS1   y     ph1d  p2    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2   p2    ph2d  vcm3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC2   p2    vcm9  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XS3   y     ph1   pq    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4   pq    ph2   vcm3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCq   pq    vcm3  sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-.ends loads
 
 XLA    0 y1a ph1 ph2 ph1d ph2d vcm3 vcm9 loads
 XLB    0 y1b ph1 ph2 ph1d ph2d vcm3 vcm9 loads

@@ -9,6 +9,7 @@ int1_reset: first-integrator reset from its largest state
 
 .include ../circuits/bias.spice
 .include ../circuits/int1.spice
+.include int1_loads.sp
 
 .param vdd=1.8
 .param d='vdd < 1.7 ? 6n : (vdd < 1.9 ? 3.5n : 2.5n)'
@@ -50,14 +51,8 @@ XBxa   vdd    0 0 vdd vdd xa   sky130_fd_sc_hd__buf_2
 XBxb   0      0 0 vdd vdd xb   sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Island and its switches
+* Islands
 * ----------------------------------------------------------------------------
-
-.subckt island VSS sum plate vr3 ph1 ph2
-XCI   top   plate sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
-XS1   top   ph1   vr3   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XS2   top   ph2   sum   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-.ends island
 
 .param tr1='t0+1.5u+3*d'  tf1='t0+2.125u+3*d'
 .param tr2='t0+2.5u+3*d'  tf2='t0+3.125u+3*d'
@@ -76,15 +71,6 @@ XISB   0 sb  plb vr3 ph1 ph2 island
 * ----------------------------------------------------------------------------
 * Output loads
 * ----------------------------------------------------------------------------
-
-.subckt loads VSS y ph1 ph2 ph1d ph2d vcm3 vcm9
-XS1   y     ph1d  p2    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2   p2    ph2d  vcm3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC2   p2    vcm9  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XS3   y     ph1   pq    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4   pq    ph2   vcm3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCq   pq    vcm3  sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-.ends loads
 
 XLA    0 y1a ph1 ph2 ph1d ph2d vcm3 vcm9 loads
 XLB    0 y1b ph1 ph2 ph1d ph2d vcm3 vcm9 loads

@@ -13,6 +13,7 @@ int1_step: first-integrator settling, step response and exchange
 
 .include ../circuits/bias.spice
 .include ../circuits/int1.spice
+.include int1_loads.sp
 
 .param vdd=1.8
 .param d='vdd < 1.7 ? 6n : (vdd < 1.9 ? 3.5n : 2.5n)'
@@ -66,18 +67,12 @@ XBxa   a_xa   0 0 vdd vdd xa   sky130_fd_sc_hd__buf_2
 XBxb   a_xb   0 0 vdd vdd xb   sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
-* Island and its switches
+* Islands
 * ----------------------------------------------------------------------------
 * Each side's electrodes and DAC top plates form one island, tied to the tap
 * in phase 1 and to the summing node in phase 2. Its bottom plate moves with
 * pl, from 500 + 3d to 1125 + 3d ns of a sample, so it carries the charge of
 * that sample into phase 2.
-
-.subckt island VSS sum plate vr3 ph1 ph2
-XCI   top   plate sky130_fd_pr__cap_mim_m3_1 w=122.5 l=122.5
-XS1   top   ph1   vr3   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XS2   top   ph2   sum   VSS  sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-.ends island
 
 .param tr1='t0+1.5u+3*d'  tf1='t0+2.125u+3*d'
 .param tr2='t0+2.5u+3*d'  tf2='t0+3.125u+3*d'
@@ -102,17 +97,6 @@ XISBR  0 sbr plb vr3r ph1 ph2 island
 * ----------------------------------------------------------------------------
 * Output loads
 * ----------------------------------------------------------------------------
-* int2 samples each output on 0.6 pF in phase 1 and returns the plate to
-* vcm3 in phase 2; the quantizer's a1 plates take 0.3 pF in phase 1.
-
-.subckt loads VSS y ph1 ph2 ph1d ph2d vcm3 vcm9
-XS1   y     ph1d  p2    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2   p2    ph2d  vcm3  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XC2   p2    vcm9  sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XS3   y     ph1   pq    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4   pq    ph2   vcm3  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCq   pq    vcm3  sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-.ends loads
 
 XLA    0 y1a  ph1 ph2 ph1d ph2d vcm3 vcm9 loads
 XLB    0 y1b  ph1 ph2 ph1d ph2d vcm3 vcm9 loads
