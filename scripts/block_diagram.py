@@ -16,12 +16,12 @@ OUTPUT = Path(__file__).resolve().parent.parent / "doc" / "block_diagram.png"
 # name, x, y, width, height, label
 BLOCKS = [
     ("sensor", 0.2, 2.2, 1.5, 1.6, "E1, E2\nelectrodes\n(off chip)"),
-    ("frontend", 2.3, 2.0, 1.9, 2.0, "frontend\nexcitation,\ntrim DAC C0 + n Cu,\nfeedback DAC 2 pF"),
+    ("frontend", 2.3, 2.0, 1.9, 2.0, "frontend\nexcitation, island,\ntrim DAC C0 + n Cu,\nfeedback DAC 2 x 2 pF"),
     ("int1", 4.8, 2.0, 1.9, 2.0, "int1\nchopped charge\nintegrator, OTA1\nCint_a / Cint_b"),
     ("int2", 7.3, 2.9, 1.6, 1.1, "int2\nk2 = 0.3"),
     ("quantizer", 9.5, 2.0, 1.7, 2.0, "quantizer\nfeedforward sum,\npreamps,\nStrongARM, SR"),
-    ("logic", 4.8, 0.0, 4.1, 1.2, "cdc_logic (sky130_fd_sc_hd)\nphases, chopper, reset, trim code,\nfeedback levels, BS and FRAME"),
-    ("bias", 0.2, 0.0, 3.0, 1.2, "bias\nbeta multiplier, start-up,\nladder VDD/2, /3, /9, 2/3"),
+    ("logic", 4.8, 0.0, 4.1, 1.2, "cdc_logic (sky130_fd_sc_hd)\nphases and gap sequence, chopper, reset,\nplate levels, trim code, BS and FRAME"),
+    ("bias", 0.2, 0.0, 3.0, 1.2, "bias\nbeta multiplier, start-up, ladder\nVDD/3, /9, 2/3, buffered VDD/3 tap"),
 ]
 
 ARROWS = [

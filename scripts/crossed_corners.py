@@ -4,7 +4,7 @@
 # ============================================================================
 """Run each block's shortest bench once at the crossed corners.
 
-usage: crossed_corners.py [--jobs N] [--bench NAME ...] [--corner NAME ...]
+usage: crossed_corners.py [--jobs N] [--cores N] [--bench NAME ...] [--corner NAME ...]
 
 The sign-off corners stay as they are. This writes build/crossed/crossed.toml,
 which includes signoff/cdc.toml and adds the corners below, runs
@@ -56,10 +56,12 @@ def write_config(path):
     path.write_text("\n".join(lines))
 
 
-def run(bench, corner):
-    log = FOLDER / f"{bench}.{corner}.txt"
+def run(bench, corners, cores):
+    """One bench at every crossed corner, in a folder of its own."""
+    log = FOLDER / f"{bench}.txt"
     command = ["signoff", "sim", str(FOLDER.relative_to(ROOT) / "crossed.toml"), bench,
-               "--corner", corner, "--samples", "0"]
+               "--corner", ",".join(corners), "--samples", "0", "-j", str(cores),
+               "--out", str(FOLDER.relative_to(ROOT) / "runs" / bench)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=MINUTES * 60)
         text = done.stdout + done.stderr
@@ -67,25 +69,30 @@ def run(bench, corner):
     except subprocess.TimeoutExpired:
         text, status = f"timed out after {MINUTES} minutes\n", -1
     log.write_text(text)
-    rows = [line for line in text.splitlines() if line.startswith("row ")]
-    figures = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
-    if status != 0 or not figures:
-        return bench, corner, [f"FAILED (exit {status}), see {log.relative_to(ROOT)}"]
-    return bench, corner, rows + figures
+    results = []
+    for corner in corners:
+        rows = [line for line in text.splitlines() if line.startswith("row ") and line.endswith(f"at {corner}")]
+        figures = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}:")]
+        if status != 0 or not figures:
+            results.append((bench, corner, [f"FAILED (exit {status}), see {log.relative_to(ROOT)}"]))
+        else:
+            results.append((bench, corner, rows + figures))
+    return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, help="benches at once")
+    parser.add_argument("--cores", type=int, default=2, help="cores for each bench")
     parser.add_argument("--bench", nargs="*", default=list(BENCHES.values()))
     parser.add_argument("--corner", nargs="*", default=[corner["name"] for corner in CORNERS])
     args = parser.parse_args(argv)
 
     FOLDER.mkdir(parents=True, exist_ok=True)
     write_config(FOLDER / "crossed.toml")
-    jobs = [(bench, corner) for bench in args.bench for corner in args.corner]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        results = [item for group in pool.map(lambda bench: run(bench, args.corner, args.cores), args.bench)
+                   for item in group]
 
     failed = 0
     for bench, corner, lines in results:
