@@ -10,10 +10,10 @@ ota1_open: OTA1 open-loop gain, transconductance and slew current
 * the output over the input. The servo is cut off in the transient. XGM has its
 * outputs held at VDD/3 and gives gm and the slew current per side.
 
-.include ../circuits/int1.spice
+.include ../circuits/bias.spice
+.include ../circuits/ota1.spice
 
 .param vdd=1.8
-.param ibias='vdd < 1.7 ? 6.4u : (vdd < 1.9 ? 10u : 14.2u)'
 
 * ----------------------------------------------------------------------------
 * Supply, references and bias
@@ -30,10 +30,13 @@ Vc9    vcm9_src 0 {vdd/9}
 Rc9    vcm9_src vcm9 30k
 Cc9    vcm9 0 5.4p
 
-* ib as the bias block gives it at tt and ff_hot (10 and 14.2 uA), and
-* 6.4 uA at ss_cold, below the block's own 7.1 uA, as a margin
-Ibd    ibd 0 {ibias}
-Ibg    ibg 0 {ibias}
+* each OTA takes ib from a bias block of its own
+XBD    vdd 0 ibd ib2d ib3d vr3d vcm3d vcm9d vqtd bias
+XBG    vdd 0 ibg ib2g ib3g vr3g vcm3g vcm9g vqtg bias
+XLDD2  ib2d ib2d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLDD3  ib3d ib3d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLDG2  ib2g ib2g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLDG3  ib3g ib3g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Phases through kit-cell drivers

@@ -118,7 +118,8 @@ XO11  ib1          ngate  VSS          VSS  sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1
 XO12  ib1          ngate  VSS          VSS  sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XO13  ib1          ngate  VSS          VSS  sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XO14  ib1          ngate  VSS          VSS  sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XO15  ib1          ngate  VSS          VSS  sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half a unit, so int1 runs near 245 uA at tt and slews 35 uA a side at ss_cold
+XO15  ib1          ngate  VSS          VSS  sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XO2   ib2          ngate  VSS          VSS  sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XO3   ib3          ngate  VSS          VSS  sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
