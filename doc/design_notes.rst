@@ -425,3 +425,49 @@ slew at ss_cold, so scratch runs copy signoff's ``.spiceinit``. Under hsa
 every DC point needs gmin stepping, and the switched-capacitor CMFB node
 has no DC path, so ota1_open holds the CMFB node with a bench servo found
 from a transient, and its DC sweeps are coarse.
+
+4. Layout
+=========
+
+4.1 int1 drawing faults
+-----------------------
+
+Tcl divides integers as integers, so a width of 5 gave a half-width of 2
+and put MB0's gate strap across its source column, which shorted VDD to ib
+in LVS. Every half is now taken with ``/ 2.0``. The generator's unused gate
+contact pads (0.29 x 0.23 um) are under the metal1 minimum area and gave 29
+KLayout and 87 Magic errors, so the gate contacts are strapped at both ends
+of the fingers and the straps joined beside the ring. In the first draw with
+two transistor rows, LVS found 58 nets against 45 and nine VDD wells and
+four tail wells open: the generator's guard ring is local interconnect all
+round and gets metal1 only on the side its via option names, and the upper
+row's body ties land on the bottom of the ring. The upper row now asks for
+the bottom side.
+
+4.2 Output coupled onto the floating pair gates
+-----------------------------------------------
+
+The first extraction of the rebuilt int1 carried 5.05 fF from ga to y1a and
+4.84 fF from gb to y1b, where the output drops of the phase-1 load and the
+CMFB caps ran 0.5 um beside the Cc top-plate drop for about 27 um. The
+gates float in the hold phase, so the summing node moved by C(ga-y1a)/Cc,
+1.25e-3 of every output change, which acts as a finite gain. int1_gain on
+the extracted block read 58.7 dB against 90.3 dB on the schematic, while
+its gate-referred gain was still 92.0 dB. Both capacitor stacks now drop
+their top plates on the outer side, each Cc top-plate drop has a VSS drop
+beside it, the group above Cc sits 10 um away instead of 4 (at 4 um Cc's
+top plate still faced the output plate with 0.45 fF), and the gate tracks
+sit either side of vr3. The couplings are now 0.003 and 0.001 fF, and the
+extracted block reads 88.3 to 89.3 dB at the three corners (single runs of
+``signoff sim signoff/int1.toml int1_gain``).
+
+4.3 MIM overlap in the extraction
+---------------------------------
+
+Magic's extraction adds the metal4-to-metal3 overlap capacitance across
+every MIM unit on top of the cap_mim_m3_1 device, although the capacitor's
+own top plate lies between the two metals. One 20 um unit extracted alone
+gave 35.8 fF between its plates, 4.5 % extra. In int1 this is 2969 fF of the
+6355 fF of wiring, about 4.3 % on Cint and 4.5 % on Cc. The extracted block
+therefore carries its capacitors that much high. It is listed as a tool
+finding in ``signoff/pending``.
