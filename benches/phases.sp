@@ -174,8 +174,10 @@ CWFR   frame 0 50f
 * ----------------------------------------------------------------------------
 
 * A falling phase counts as off below 10 % of the supply, and a rising one as
-* on from 10 %, so each gap is taken between complete edges.
-.tran 0.5n 4.6u 0 2n
+* on from 10 %, so each gap is taken between complete edges. With a 2 ns
+* maximum step the tick counter stood still for eight clock edges at ff,
+* 1.62 V and 105 C; at 0.2 ns it runs from the first edge.
+.tran 0.1n 4.6u 0 0.2n
 
 * ph1 to ph2
 .meas tran p1_fall_lo   when v(ph1)={0.1*vdd}  fall=1 td=2.9u
