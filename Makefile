@@ -5,9 +5,9 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout layout_png sim test unit signoff diagram crossed solver clean
+.PHONY: all logic layout extract layout_png sim test unit signoff diagram crossed solver clean
 
-all: logic layout
+all: logic layout extract
 
 # ----------------------------------------------------------------------------
 # Logic netlist
@@ -42,6 +42,16 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/int1.tcl < /dev/null > magic.log 2>&1
 	test -s build/layout/int1.gds
 
+# Magic writes every finger as a device of its own; the sign-off simulates
+# the merged netlist, which signoff checks against the schematic and its own
+# extraction. The extraction runs from a copy of int1.toml without the
+# extracted key, which names the file that it is about to make.
+extract: layout
+	mkdir -p build/extracted
+	sed '/^extracted/d' signoff/int1.toml > build/extracted/extract.toml
+	signoff extract build/extracted/extract.toml int1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice build/extracted/int1_merged.spice
+
 layout_png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py
 
@@ -49,7 +59,7 @@ layout_png: layout
 # Converter at the typical corner
 # ----------------------------------------------------------------------------
 
-sim: logic
+sim: logic extract
 	signoff sim signoff/cdc.toml cdc_tt --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
@@ -57,7 +67,7 @@ sim: logic
 # ----------------------------------------------------------------------------
 
 # Both configurations always run, and the target fails if either does.
-test: logic layout
+test: logic layout extract
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/int1.toml; int1=$$?; \
 	signoff run signoff/cdc.toml; cdc=$$?; \

@@ -222,6 +222,50 @@ reaching the tap. Both plate muxes now take chop_plate, which holds still
 while pl is high, on their phase-2 input. This sequence is the third phase
 that 1.8 asked for.
 
+1.12 Solver settings
+--------------------
+
+The first circuit's cdc_tt read a mean of 0.575 under chgtol = 1e-12 against
+0.540 with the project's settings, because its first decision was taken on
+a reset state (review case 18), which the logic now replaces with a fixed
+bit. ``make solver`` runs the modulator's 8 pF input under the sign-off
+settings (KLU, xtrtol = 7, a 20 ns maximum step) and under a tight
+reference (reltol = 1e-4 and chgtol = 1e-15 added, a 10 ns maximum step). Its run of 2026-12-20, with int1 extracted and
+before ib1 was trimmed by half a unit (2.6), read 0.5250 and 0.5250 at tt
+and 0.5050 and 0.5050 at ss_cold, the same to four places, against the
+allowed 0.005. Each tight run took about 65 CPU-minutes against about 10.
+
+1.13 Crossed corners
+--------------------
+
+``make crossed`` runs each block's shortest bench at four corners that the
+sign-off does not: ss at 1.62 V and -40 C with the passives low (ss_lowrc),
+ff at 1.62 V and 105 C with the passives low (ff_lowvdd), and sf and fs at
+1.62 V and -40 C with the passives high. Every row that those benches carry
+was met at all four in its run of 2026-12-20: bias_startup at most 1.72 us,
+fe_feedback at least 99.864 % (ff_lowvdd), tap_error at most 0.92 mV
+(sf_cold), int1_reset at most 47.1 ns, int2_stability at most 0.78 %,
+quantizer at most 1.28 ns. The tap's DC level is 7.4 mV above VDD/3 at
+sf_cold and its step overshoot up to 9.0 % with the plates off (ss_lowrc),
+which no row bounds. @CROSSED_MORE@
+
+1.14 Cost of the extracted int1
+-------------------------------
+
+With int1 extracted the first whole sign-off (.ci/run on a clean clone,
+2026-12-21) took 367 CPU-minutes and 58.6 minutes on eight cores shared with
+two other simulations, against a budget of 360 and 50, and each modulator
+run about 29 CPU-minutes against 10 on the schematic. Magic writes every
+finger of a drawn transistor as a device of its own, so int1's devices grew
+from 57 multi-finger transistors to 365, all evaluated at every time point.
+``make extract`` now writes Magic's netlist with ``signoff extract`` and
+merges the parallel fingers into multi-finger devices with their junction
+areas and perimeters (scripts/merge_fingers.py). Both configurations
+simulate that netlist through their ``extracted`` key, and signoff checks
+it against the schematic and its own extraction. int1_gain on it read
+88.9 dB at tt against 89.3 dB with the fingers apart, and one modulator run
+at tt took 9.5 CPU-minutes (single runs).
+
 2. Blocks
 =========
 
@@ -310,10 +354,13 @@ halve it each sample. The output chopper moved from the outputs, where an
 nMOS at the top of the window is near 4.5 kOhm at ss_cold, to the fold nodes
 and the pMOS load drains, where every switch has more than 1.3 V of drive.
 
-int1 draws 268.5 uA at tt (about 483 uW) against the plan's 245 uA,
-because the tail has 48 fingers for 35 uA a side of slew at ss_cold with
-a bench bias of 6.4 uA. The bias block gives 7.1 uA there, for which 44
-fingers would do. This was left with its margin.
+int1 first drew 268.5 uA at tt (about 483 uW) against the plan's 245 uA,
+because its tail was sized for 35 uA a side of slew at ss_cold with a bench
+bias of 6.4 uA, while the bias block gives about 7.1 uA there. The whole
+converter then read 644 uW at tt against the plan's 640 uW. ib1 is now
+4.5 units of the bias core instead of 5, and ota1_open, fed from the bias
+block, reads 242.6 uA at tt and 37.2 uA a side of slew with 0.774 mS at
+ss_cold (single runs).
 
 3. Benches
 ==========
