@@ -116,14 +116,14 @@ finding touched it. The table below follows the same form.
      - Summing nodes, DAC top-plate reference and int1 reset on the buffered
        VDD/3 tap ``vr3`` in ``bias``.
      - ``fe_charge`` at every corner with 16 pF and code 31 (rows
-       ``fe_feedback`` and ``fe_input``), ``tap_step`` for the tap, and
-       ``modulator`` at ss_cold.
+       ``fe_feedback`` and ``tap_error``), ``tap_step`` and ``bias_startup``
+       for the tap's stability and start-up, and ``modulator`` at ss_cold.
    * - 11
      - OTA1's DC gain was 58 to 65 dB, while int1_gain read about 10 dB more
        at ss_cold and ff_hot.
      - serious
-     - Longer cascodes and sinks. The bench error is described in the design
-       notes (2.5) and int1_gain was rebuilt.
+     - Gain boosters on OTA1's nMOS cascodes. The first int1_gain read on a
+       switching edge (design notes, 3.7) and was rebuilt as a block bench.
      - ``ota1_open`` at every corner (row ``ota1_gain``, at least 72 dB), and
        ``int1_gain`` on the schematic and the extracted block.
    * - 12
@@ -139,7 +139,8 @@ finding touched it. The table below follows the same form.
        phase-2 charge took 255 of the 375 ns.
      - serious
      - OTA1 delivers at least 35 uA per side at ss_cold.
-     - ``int1_step`` end-of-phase-2 error at ss_cold with 16 pF and code 31.
+     - ``int1_step`` end-of-phase-2 error at ss_cold with a 30 pF island,
+       and ``ota1_open``'s slew current.
    * - 14
      - The int1 reset was 44 kOhm at ss_cold, a time constant of 1.4 us
        against one 375 ns phase.
@@ -176,7 +177,8 @@ finding touched it. The table below follows the same form.
      - The logic reports and feeds back a fixed bit in sample 0 (and in the
        warm-up samples).
      - ``tests/test_logic.py`` drives the latch to 1 in every sample 0 and
-       reads 0 on BS. The solver check of the design notes (1.11).
+       reads 0 on BS, and ``modulator`` checks BS of sample 0 in every run
+       (row ``first_bit``). The solver check of the design notes (1.12).
 
 3. Changed Plan
 ===============
@@ -205,18 +207,22 @@ The changed plan was read by one more reviewer with no part in it, by hand.
      - gm of 0.44 mS leaves about 6 % of the error after slewing at ss_cold.
      - moderate
      - gm of at least 0.72 mS at ss_cold.
-     - ``int1_step`` end-of-phase-2 error at ss_cold.
+     - ``ota1_open``'s gm and ``int1_step``'s end-of-phase-2 error at
+       ss_cold.
    * - 21
      - 35 uA per side at ss_cold means about 440 uW in int1 at tt.
      - moderate
-     - The power budget says so; the 750 uW row holds.
+     - The power budget says so; the 750 uW row holds, and ib1 was trimmed
+       so that the whole converter stays within the plan's 640 uW.
      - ``cdc_tt`` power at tt with int1 extracted.
    * - 22
      - The output chopper's nMOS at the top of the output window is near
        4.5 kOhm at ss_cold, inside int1's loop.
      - open
-     - Shown to settle, or moved to a node with more overdrive.
-     - ``int1_step`` at ss_cold with int1 held at its largest state.
+     - The chopper moved to OTA1's fold nodes and pMOS load drains, where
+       every switch has more than 1.3 V of drive.
+     - ``int1_step`` settles and exchanges at the top of the output window
+       at every corner.
 
 4. Project Runs
 ===============
