@@ -5,7 +5,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout extract layout_png sim test unit signoff diagram crossed solver clean
+.PHONY: all logic layout extract layout_png sim test unit signoff diagram crossed solver model clean
 
 all: logic layout extract
 
@@ -87,6 +87,10 @@ crossed: logic
 # modulator mean under the sign-off and a tight solver setting, outside CI
 solver: logic
 	$(PYTHON) scripts/solver_check.py
+
+# real-number model at the typical parameters of tests/cases, outside CI
+model: logic
+	$(PYTHON) -m cdc.model all tests/cases/model_typical.txt build/model
 
 clean:
 	rm -rf build
