@@ -518,3 +518,29 @@ gave 35.8 fF between its plates, 4.5 % extra. In int1 this is 2969 fF of the
 6355 fF of wiring, about 4.3 % on Cint and 4.5 % on Cc. The extracted block
 therefore carries its capacitors that much high. It is listed as a tool
 finding in ``signoff/pending``.
+
+5. Model
+========
+
+5.1 Parameter names compared as strings in Icarus
+-------------------------------------------------
+
+The first parameter reader chose the parameter with a ``case`` on the name
+read by ``$sscanf``. Icarus 13 compiled it, but at run time every name after
+the first matched the wrong branch (cu was reported as given twice) and vvp
+printed "%cmp/u operand width mismatch". The reader now compares the name
+with each parameter in turn.
+
+5.2 Interferer and offset errors below one CoI2 step
+----------------------------------------------------
+
+A CoI2 result of 1000 samples moves in steps of 2·Cfb/500500, about 8 aF.
+With noise off, the 1.5 kHz interferer and a 3 mV OTA1 offset left every
+bit of a conversion unchanged, so the plain results read no error at all
+(the rejection came out at about 229 dB, from rounding). Where such a
+disturbance does flip a bit, the plain result jumps by a step or more, which
+says nothing about the disturbance either. Both figures therefore add the
+residue of the last sample, Cint·(y1a + y2a/k2), to the CoI2 sum, which takes
+out the quantization error and leaves the disturbance. At the typical
+parameters the corrected results give 143.8 dB and 0.05 aF, while a DC
+input reads within 0.5 aF of its residual.

@@ -113,6 +113,11 @@ phases bench runs the kit cells with `signoff sim`, because no row reads its
 figures and sign-off leaves it out. `make diagram` redraws the
 block diagram.
 
+`make model` runs the real-number model with the logic in Icarus at the
+typical parameters of `tests/cases/model_typical.txt` and prints its
+figures (doc/model.rst). It takes about two CPU-minutes without the trim
+search.
+
 ## 4. Files
 
 The repository is organised as follows.
@@ -120,9 +125,10 @@ The repository is organised as follows.
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and cdc_core, which only wires them |
+| model/ | Real-number model of the analog blocks and its Icarus testbench (doc/model.rst) |
 | rtl/ | Phase generator and sequencer, timed models of the kit cells it places, synthesis script, and the writers of its kit-cell netlist and mixed view |
 | benches/ | ngspice decks, and Python for the command bench and post-processing |
-| cdc/ | Measurement code: records, bitstream mean, CoI2 weights, supply power, integrator gain |
+| cdc/ | Measurement code: records, bitstream mean, CoI2 weights, supply power, integrator gain, model runs and figures |
 | tests/ | pytest tests, Icarus bench, synthetic records in tests/cases/, planted faults |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Review table, design notes, block diagram |
