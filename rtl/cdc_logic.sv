@@ -57,6 +57,10 @@ module cdc_logic (
   localparam int WARMUP        = 16;   // samples between reset release and the first conversion
   localparam int TRIM_RESET    = 16;
 
+  localparam int SEARCH_SAMPLES = 64;  // samples per trim bit
+  localparam int MID_SCALE      = 32;  // a bit is kept above this count of ones
+  localparam int SEARCH_CHOP    = 16;  // chopper toggles at this sample and 64 - 16
+
   // decision used in sample 0, whose latch fires on the reset state
   localparam logic FIRST_BIT = 1'b0;
 
@@ -116,11 +120,18 @@ module cdc_logic (
 
   wire wrap = (position == PERIOD_LEN - 1) && (period == PERIODS - 1);
 
+  logic searching;
+  logic search_start;
+
   always_ff @(posedge clk or negedge run_late)
     if (!run_late) begin
       position <= 6'(START_POS);
       period   <= 5'(START_PERIOD);
       warm     <= 1'b1;
+    end else if (last_tick && (search_start || searching)) begin
+      position <= '0;
+      period   <= '0;
+      warm     <= 1'b0;
     end else if (last_tick) begin
       if (position == PERIOD_LEN - 1) begin
         position <= '0;
@@ -132,6 +143,63 @@ module cdc_logic (
     end
 
   wire first_sample = (position == '0) && (period == '0);
+
+  // --------------------------------------------------------------------------
+  // Trim search
+  // --------------------------------------------------------------------------
+
+  // A rising edge of CAL asks for a search, which starts at the next sample
+  // boundary once the warm-up is over. CAL passes two flops because a tester
+  // may drive it from its own time base. They reset high, so a CAL held high
+  // through reset starts nothing until it has been low.
+  logic       cal_meta;
+  logic       cal_sync;
+  logic       cal_last;
+  logic       search_request;
+  logic [5:0] trial_sample;
+  logic [4:0] trial_bit;
+  logic [4:0] search_code;
+  logic [6:0] ones;
+
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late) {cal_last, cal_sync, cal_meta} <= 3'b111;
+    else           {cal_last, cal_sync, cal_meta} <= {cal_sync, cal_meta, cal};
+
+  wire cal_edge = cal_sync & ~cal_last;
+
+  assign search_start = search_request && last_tick && (!warm || wrap);
+
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late)         search_request <= 1'b0;
+    else if (cal_edge)     search_request <= 1'b1;
+    else if (search_start) search_request <= 1'b0;
+
+  // One trial of SEARCH_SAMPLES samples a bit, MSB first, each opened by an
+  // integrator reset. The last trial's sample boundary also starts sample 0
+  // of a conversion, through the sample counters above.
+  wire trial_first = searching && (trial_sample == '0);
+  wire trial_last  = trial_sample == 6'(SEARCH_SAMPLES - 1);
+  wire keep        = ones > 7'(MID_SCALE);
+
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late) begin
+      searching    <= 1'b0;
+      trial_sample <= '0;
+      trial_bit    <= '0;
+      search_code  <= '0;
+    end else if (search_start) begin
+      searching    <= 1'b1;
+      trial_sample <= '0;
+      trial_bit    <= 5'b10000;
+      search_code  <= 5'b10000;
+    end else if (searching && last_tick) begin
+      trial_sample <= trial_sample + 1'b1;
+      if (trial_last) begin
+        search_code <= (keep ? search_code : search_code & ~trial_bit) | (trial_bit >> 1);
+        trial_bit   <= trial_bit >> 1;
+        if (trial_bit[0]) searching <= 1'b0;
+      end
+    end
 
   // --------------------------------------------------------------------------
   // Non-overlapping phases
@@ -197,13 +265,22 @@ module cdc_logic (
   // The chopper moves at tick 0.5 of samples 25, 75 ... 975, as phase 1
   // starts and after ph2d has fallen, so a conversion has blocks of 25,
   // 19 x 50 and 25 samples. The exchange follows LAG cells into phase 1,
-  // and its pairs break before they make by LAG cells more.
+  // and its pairs break before they make by LAG cells more. A search trial
+  // starts from chop low, which may move it in that reset sample, and has
+  // blocks of 16, 32 and 16, so an offset cancels from its count of ones
+  // and the conversion after the search starts from chop low as well.
   logic           chop;
   logic [2*LAG:0] chop_chain;
 
+  wire search_chop = (trial_sample == 6'(SEARCH_CHOP))
+                   || (trial_sample == 6'(SEARCH_SAMPLES - SEARCH_CHOP));
+
   always_ff @(negedge clk or negedge run_late)
     if (!run_late)                                       chop <= 1'b0;
-    else if (tick == 2'b00 && position == CHOP_POSITION) chop <= ~chop;
+    else if (tick == 2'b00 && trial_first)               chop <= 1'b0;
+    else if (tick == 2'b00 && searching && search_chop)  chop <= ~chop;
+    else if (tick == 2'b00 && !searching
+             && position == CHOP_POSITION)               chop <= ~chop;
 
   assign chop_chain[0] = chop;
 
@@ -218,7 +295,9 @@ module cdc_logic (
   // Integrator reset
   // --------------------------------------------------------------------------
 
-  assign rst = run_late & ph1 & (first_sample | warm);
+  wire reset_sample = searching ? trial_first : (first_sample | warm);
+
+  assign rst = run_late & ph1 & reset_sample;
 
   // --------------------------------------------------------------------------
   // Electrode excitation
@@ -236,15 +315,21 @@ module cdc_logic (
   // The decision is registered with FRAME at the start of tick 2, long after
   // the latch has fired, and holds until the next one, so the feedback plate
   // sees one value for its whole move and BS reports exactly the bit that
-  // was fed back. Sample 0 and the warm-up samples are decided on a reset
-  // state, so they take FIRST_BIT instead.
+  // was fed back. Sample 0, the warm-up samples and the first sample of
+  // each search trial are decided on a reset state, so they take FIRST_BIT
+  // instead. The search counts the ones of BS, so a trial counts the bits
+  // that were fed back.
+  wire decision = reset_sample ? FIRST_BIT : b;
+
   always_ff @(posedge clk or negedge run_late)
     if (!run_late) begin
       bs    <= FIRST_BIT;
       frame <= 1'b0;
+      ones  <= '0;
     end else if (decision_tick) begin
-      bs    <= (first_sample | warm) ? FIRST_BIT : b;
-      frame <= first_sample;
+      bs    <= decision;
+      frame <= first_sample & ~searching;
+      ones  <= (trial_first ? 7'd0 : ones) + 7'(decision);
     end
 
   // --------------------------------------------------------------------------
@@ -275,18 +360,38 @@ module cdc_logic (
   // Trim code
   // --------------------------------------------------------------------------
 
-  // cal is kept for the trim search, which is not built yet, so it is unused
-  // here and the Cu/2 cell stays in. The front end gates each static trim
-  // bit with pa and pb in its drivers. A new code is taken in tick 0, while
-  // the top plates sit on the tap.
+  // The front end gates each static trim bit with pa and pb in its drivers.
+  // A new code and th are taken in tick 0, while the top plates sit on the
+  // tap. th is low while the search runs and rises with its result in tick 0
+  // of the next sample 0, so the search cell is out of every trial and in
+  // every conversion. TRIM_LD is ignored until then.
   logic [4:0] code;
+  logic       settled;
+
+  wire [4:0] trim_in     = {trim_in4, trim_in3, trim_in2, trim_in1, trim_in0};
+  wire       search_held = searching | ~th;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                        code <= 5'(TRIM_RESET);
-    else if (trim_ld && tick == 2'b00) code <= {trim_in4, trim_in3, trim_in2, trim_in1, trim_in0};
+    if (!rst_n) begin
+      code <= 5'(TRIM_RESET);
+      th   <= 1'b1;
+    end else if (tick == 2'b00) begin
+      th <= ~searching;
+      if (search_held)  code <= search_code;
+      else if (trim_ld) code <= trim_in;
+    end
 
-  assign th    = 1'b1;
-  assign ready = run_late;
+  // READY is low from a CAL edge to the first conversion after the search,
+  // and from a load that changes the code outside sample 0 to the next
+  // sample 0, so a conversion run wholly with READY high used one code.
+  always_ff @(posedge clk or negedge run_late)
+    if (!run_late)                                     settled <= 1'b1;
+    else if (cal_edge || search_request || searching)  settled <= 1'b0;
+    else if (tick == 2'b00 && first_sample)            settled <= 1'b1;
+    else if (tick == 2'b00 && trim_ld && !search_held
+             && trim_in != code)                       settled <= 1'b0;
+
+  assign ready = run_late & settled;
 
   assign {trim4, trim3, trim2, trim1, trim0} = code;
 

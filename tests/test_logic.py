@@ -297,28 +297,31 @@ def check_plates(samples, states):
 
     The plates sit at their phase-1 level in ticks 0 and 1 and at their
     phase-2 level in ticks 2 and 3. The feedback plate takes its phase-2
-    level only when BS, the decision of this sample, is 1.
+    level only when BS, the decision of this sample, is 1. READY falls with
+    a load that changes the code and rises in tick 1 of the next sample 0.
     """
     loaded_at = None
     previous = FIRST_BIT
     for number, (sample, chop) in enumerate(zip(samples, states)):
         decision = FIRST_BIT if number % SAMPLES == 0 else sample[1].b
         for index, tick in enumerate(sample):
-            late = index >= 2
-            plate = chop if late else 1 - chop
-            feedback = chop if late and decision else 1 - chop
-            expected = dict(pa=plate, pb=1 - plate, fa=feedback, fb=1 - feedback,
-                            bs=decision if late else previous, th=1, ready=1)
-            wrong = {name: getattr(tick, name) for name, value in expected.items()
-                     if getattr(tick, name) != value}
-            if wrong:
-                raise CheckError(f"sample {number} tick {index}: {wrong}")
             if tick.trim != (TRIM_RESET if loaded_at is None else TRIM_VALUE):
                 if (loaded_at is None and tick.trim == TRIM_VALUE and index == 1
                         and number == TRIM_SAMPLE - WARMUP):
                     loaded_at = number
                 else:
                     raise CheckError(f"sample {number} tick {index}: trim code {tick.trim}")
+            late = index >= 2
+            plate = chop if late else 1 - chop
+            feedback = chop if late and decision else 1 - chop
+            restart = None if loaded_at is None else (loaded_at // SAMPLES + 1) * SAMPLES
+            waiting = restart is not None and (number, index) <= (restart, 0)
+            expected = dict(pa=plate, pb=1 - plate, fa=feedback, fb=1 - feedback,
+                            bs=decision if late else previous, th=1, ready=int(not waiting))
+            wrong = {name: getattr(tick, name) for name, value in expected.items()
+                     if getattr(tick, name) != value}
+            if wrong:
+                raise CheckError(f"sample {number} tick {index}: {wrong}")
         previous = decision
     if loaded_at is None:
         raise CheckError("the trim code was never loaded")

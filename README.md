@@ -71,13 +71,13 @@ The ports are listed in the following table.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | input | 4 MHz clock, four ticks a sample |
 | RST_N | input | Asynchronous reset, low active |
-| CAL | input | Reserved for the trim search, unused in this release |
-| TRIM_IN[4:0], TRIM_LD | input | Trim code, taken while TRIM_LD is high |
+| CAL | input | A rising edge starts the trim search |
+| TRIM_IN[4:0], TRIM_LD | input | Trim code, taken while TRIM_LD is high and no search runs |
 | E1, E2 | analog | Electrode pads |
 | BS | output | Bitstream, read on the rising CLK edge that starts tick 3 |
 | FRAME | output | High with the bit of the first sample of each conversion |
-| TRIM[4:0] | output | Trim code in use |
-| READY | output | High while the sequencer runs |
+| TRIM[4:0] | output | Trim code in use, the trial code during the search |
+| READY | output | High while the conversions run with one trim code |
 
 RST_N passes a two-stage synchroniser. The sequencer then runs 16 warm-up
 samples with both integrators reset in every phase 1, so that the
@@ -85,7 +85,37 @@ common-mode loops settle, and starts the first conversion. With RST_N
 released between CLK edges, sample 0 starts 16.25 to 16.5 us later.
 
 A tester reads BS on the CLK edge that starts tick 3 of each sample, and
-starts a conversion at the first such edge with FRAME high.
+starts a conversion at the first such edge with FRAME high. A conversion is
+valid when READY stays high from its FRAME to the next. READY falls when
+TRIM_LD changes the code outside sample 0, and rises again in tick 1 of the
+next sample 0.
+
+### 2.1 Trim search
+
+A rising edge of CAL starts the trim search, which finds the code that leaves
+the residual baseline Cx' - Ct within half a unit of zero. CAL passes a
+two-stage synchroniser, and READY falls on the third rising CLK edge after
+CAL rises. The search starts at the next sample boundary, or at the end of
+the warm-up, and switches the Cu/2 cell out (th low). It then tries each trim
+bit from the MSB. A trial sets the bit, resets both integrators in phase 1 of
+its first sample and counts the ones of BS over 64 samples, and the bit is
+kept when the count exceeds 32. Each trial's chopper blocks are 16, 32 and
+16 samples long, so the OTA1 offset cancels from the count. After the fifth
+trial (320 samples in all) the Cu/2 cell is switched back in, TRIM holds the
+result, and a conversion starts with sample 0. READY rises in tick 1 of that
+sample, ahead of FRAME. With the cell in, the residual lies within Cu/2
+plus one count of the search (about 17/64 Cu).
+
+During the search FRAME stays low, BS carries the decisions of the trials and
+TRIM shows the code under trial. Commands that meet a search are handled as
+listed below.
+
+| Event | Response |
+|---|---|
+| CAL rises during a search | The search restarts from the MSB at the next sample boundary |
+| TRIM_LD high during a search | Ignored. A TRIM_LD still high after the search loads TRIM_IN over the result |
+| RST_N low during a search | The search stops, TRIM returns to 16 and the Cu/2 cell is in |
+| CAL high while RST_N is released | No search until CAL has been low |
 
 ## 3. Use
 
@@ -123,7 +153,7 @@ The repository is organised as follows.
 | rtl/ | Phase generator and sequencer, timed models of the kit cells it places, synthesis script, and the writers of its kit-cell netlist and mixed view |
 | benches/ | ngspice decks, and Python for the command bench and post-processing |
 | cdc/ | Measurement code: records, bitstream mean, CoI2 weights, supply power, integrator gain |
-| tests/ | pytest tests, Icarus bench, synthetic records in tests/cases/, planted faults |
+| tests/ | pytest tests, Icarus testbenches, synthetic records in tests/cases/, planted faults |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Review table, design notes, block diagram |
 
