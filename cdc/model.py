@@ -395,8 +395,8 @@ def dc_means(model, runs, cu, ch, cp, samples=MODULATOR_SAMPLES):
     for name, cs, target in runs:
         cx_input = converter.input_capacitance(cs, MISMATCH * cs, cp)
         code = converter.nearest_code(cx_input, target, cu, ch)
-        record = model.run(pair(cs), CONVERSION, trim=code, label="modulator")
-        means[name] = (code, bitstream.mean(record.bits[:samples]), converter.ideal_mean(cx_input, code, cu, ch))
+        record = model.run(pair(cs), samples, trim=code, label="modulator")
+        means[name] = (code, bitstream.mean(record.bits), converter.ideal_mean(cx_input, code, cu, ch))
     return means
 
 

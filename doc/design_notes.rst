@@ -544,3 +544,12 @@ residue of the last sample, Cint·(y1a + y2a/k2), to the CoI2 sum, which takes
 out the quantization error and leaves the disturbance. At the typical
 parameters the corrected results give 143.8 dB and 0.05 aF, while a DC
 input reads within 0.5 aF of its residual.
+
+5.3 Trim code read on the edge that raises READY
+------------------------------------------------
+
+The first searches against the model ended one count high at Ct(15) +
+0.7·Cu (17 against 16). The logic loads the final code and raises READY on
+the same clock edge, and the testbench read TRIM as soon as READY rose,
+before the code's update had landed, so it reported the code of the last
+trial. The testbench now reads TRIM half a clock cycle after READY rises.

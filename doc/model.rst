@@ -117,21 +117,25 @@ conversion cannot show, so those two figures also add the residue of the
 last sample, Cint·(y1a + y2a/k2)/(ΣwVDD), to the result. The figures at the
 typical parameters (``make model``, single runs) are listed below.
 
-==============================  ===================  ==========================
-Figure                          Typical              Run
-==============================  ===================  ==========================
-noise_af                        14.3 aF              100 conversions, 8 pF, noise on
-rejection_db                    143.8 dB             8 phases, 8 pF, noise off
-OTA1 offset of 3 mV             0.05 aF              4 inputs, noise off
-Mean against ideal              within 0.0003        1000 samples, Cr = ±0.9 pF
-int1 peak per side              0.243 V at ±1.0 pF   Cr from −1.2 to +1.2 pF
-int2 peak per side              0.168 V at +1.2 pF   Cr from −1.2 to +1.2 pF
-==============================  ===================  ==========================
+==============================  ======================  ================================
+Figure                          Typical                 Run
+==============================  ======================  ================================
+noise_af                        14.3 aF                 100 conversions, 8 pF, noise on
+rejection_db                    143.8 dB                8 phases, 8 pF, noise off
+Shift by 3 mV of OTA1 offset    0.05 aF                 4 inputs, noise off
+Mean against ideal              within 0.0003           1000 samples, Cr = ±0.9 pF
+int1 peak per side              0.243 V at ±1.0 pF      Cr from −1.2 to +1.2 pF
+int2 peak per side              0.168 V at +1.2 pF      Cr from −1.2 to +1.2 pF
+trim_yield_pct                  100 % (worst 156 fF)    200 baselines
+Code at Ct(n) + 0.3·Cu          n                       n = 4, 15, 27
+Code at Ct(n) + 0.7·Cu          n + 1                   n = 4, 15, 27
+==============================  ======================  ================================
 
 The rejection is higher than the plan's estimate because only the change of
 the interferer across phase 2 and the gap before it is integrated, about
 −46 dB of its amplitude at 1.5 kHz. A run of 1000 samples costs about
-0.6 CPU-seconds, of which the lag chains of the logic take about 8 %.
+0.6 CPU-seconds, of which the lag chains of the logic take about 8 %, and
+``make model`` takes about 130 CPU-seconds, half of it in the noise run.
 
 5. Limits
 =========

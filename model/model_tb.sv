@@ -140,6 +140,9 @@ module model_tb;
           $fatal(1, "model_tb: the trim search did not finish within %0d samples", CAL_LIMIT);
         end
       join
+      // READY and the final code come from the same clock edge, so TRIM is
+      // read half a cycle later.
+      @(negedge clk);
       if ($isunknown(trim)) $fatal(1, "model_tb: TRIM is unknown after the search");
       $fdisplay(record, "t %0d", trim);
       armed = 1'b1;

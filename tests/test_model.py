@@ -192,3 +192,17 @@ def test_search_ends_on_the_nearest_code(typical, fraction, step):
     cu, ch = typical.values["cu"], typical.values["ch"]
     found = cdc_model.search(typical, converter.trim_capacitance(15, cu, ch) + fraction * cu)
     assert found == 15 + step
+
+
+# ----------------------------------------------------------------------------
+# Modulator bench inputs
+# ----------------------------------------------------------------------------
+
+def test_bench_inputs_give_their_ideal_means(typical):
+    runs = [("4p", 4e-12, -0.9e-12), ("8p", 8e-12, 0.0), ("16p", 16e-12, 0.9e-12)]
+    values = typical.values
+    means = cdc_model.dc_means(typical, runs, values["cu"], values["ch"], values["cp"])
+    assert [means[name][0] for name, _cs, _target in runs] == [5, 9, 23]
+    for code, measured, ideal in means.values():
+        assert measured == pytest.approx(ideal, abs=0.01)
+    assert means["4p"][1] < means["8p"][1] < means["16p"][1]

@@ -145,8 +145,8 @@ block diagram.
 
 `make model` runs the real-number model with the logic in Icarus at the
 typical parameters of `tests/cases/model_typical.txt` and prints its
-figures (doc/model.rst). It takes about two CPU-minutes without the trim
-search.
+figures (doc/model.rst). It takes about 130 CPU-seconds, with 200 trim
+searches.
 
 ## 4. Files
 
