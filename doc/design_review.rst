@@ -31,16 +31,20 @@ are in the README.
      - serious
      - A separate Cu/2 cell is switched out during the search and back in
        afterwards, so the residual lies within +-Cu/2.
-     - The cell is in ``frontend`` and enabled by ``th`` from ``cdc_logic``
-       (held in). The search, the trim row and the directed cases are *later*.
+     - The cell is in ``frontend`` and enabled by ``th`` from ``cdc_logic``.
+       ``make model`` runs the search against the model at typical parameters
+       (200 baselines, and Ct(n) + 0.3 Cu and + 0.7 Cu for n = 4, 15, 27),
+       and ``tests/test_model.py`` holds n = 15. The trim row at each corner
+       is *later*.
    * - 2
      - A unipolar feedback DAC equal to the span clips at Cr = +0.95 pF at the
        low MIM corner and drives int2 out of range.
      - serious
      - The feedback DAC is bipolar (+-Cfb VDD per side about the trim charge),
        so the span uses means 0.25 to 0.75.
-     - ``modulator`` runs Cr near -0.9, 0 and +0.9 pF at every corner. The
-       model sweep of integrator peaks is *later*.
+     - ``modulator`` runs Cr near -0.9, 0 and +0.9 pF at every corner.
+       ``make model`` sweeps Cr from -1.2 to +1.2 pF with the integrator
+       peaks at typical parameters. The sweep at each corner is *later*.
    * - 3
      - Pad capacitance on the electrode nodes is differential baseline
        (Cx' = Cx + Cp/2); a model without it is off by 0.28 of full scale.
@@ -71,7 +75,8 @@ are in the README.
      - The reset occupies phase 1 of sample 0 and its phase 2 integrates; the
        blocks are 25, 50 x 19, 25.
      - ``tests/test_logic.py`` checks the blocks and a zero CoI2-weighted sum
-       on the RTL. The model run with a 3 mV offset is *later*.
+       on the RTL. ``tests/test_model.py`` and ``make model`` run the model
+       with a 3 mV offset and no noise.
    * - 7
      - OTA1 sized at tt settles too slowly at ss_cold.
      - moderate
