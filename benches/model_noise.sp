@@ -8,11 +8,15 @@ model_noise: int1 phase-2 noise on the islands for the model
 * reads the difference of the voltages across the island capacitors, whose
 * charge is what the opening of phase 2 leaves behind. The tops alone would
 * not do, because behind the 50 ohm plate source they carry the switches'
-* white noise up to tens of GHz, on both plates of the capacitor alike. ngspice has no periodic noise analysis, so this
-* is an estimate. The CMFB node, the pair gates and the summing nodes have no
-* DC path in phase 2. They are held at the transient's levels through
-* noiseless 1 Gohm resistors, and the CMFB node through a bench servo behind
-* a 1 MH choke, so none of them acts above a few Hz.
+* white noise up to tens of GHz, on both plates of the capacitor alike.
+* ngspice has no periodic noise analysis, so this is an estimate.
+*
+* The CMFB node, the pair gates and the summing nodes have no DC path in
+* phase 2. They are held at the transient's levels through noiseless
+* resistors, 10 Mohm on the summing nodes and 100 Mohm on the gates, and the
+* CMFB node through a bench servo behind a 1 MH choke, so none of them acts
+* above a few kHz. The summing nodes need the low value, because their
+* junctions leak about 0.3 nA at ff_hot.
 
 .include "@HEADER@"
 .include "@NETLIST@"
@@ -88,10 +92,10 @@ Vgah   gah 0 0
 Vgbh   gbh 0 0
 Vsah   sah 0 0
 Vsbh   sbh 0 0
-Rgah   gah xdut.ga 1e9 noisy=0
-Rgbh   gbh xdut.gb 1e9 noisy=0
-Rsah   sah sa 1e9 noisy=0
-Rsbh   sbh sb 1e9 noisy=0
+Rgah   gah xdut.ga 1e8 noisy=0
+Rgbh   gbh xdut.gb 1e8 noisy=0
+Rsah   sah sa 1e7 noisy=0
+Rsbh   sbh sb 1e7 noisy=0
 
 Vcmt   cmt 0 0
 Bcm    cms 0 v='v(ib1)+0.3*tanh(100*((v(y1a)+v(y1b))/2-v(cmt)))'
