@@ -473,6 +473,43 @@ every DC point needs gmin stepping, and the switched-capacitor CMFB node
 has no DC path, so ota1_open holds the CMFB node with a bench servo found
 from a transient, and its DC sweeps are coarse.
 
+3.10 Model parameter runs
+-------------------------
+
+The first int1 deck of the model bench took its reset from an and2_1 as
+int1_gain does, and ngspice stopped on an unknown subcircuit, because the
+model bench lists only the cells that it simulates. The reset is now a PWL
+source through a buf_2 that follows phase 1 in the warm-up samples.
+
+The same 30 pF island capacitor, read as the mean current of a 20 ns ramp
+over the ramp and 20 ns after it, gave 30.3 pF in the int1 deck
+(reltol = 1e-4) and 32.4 pF in the noise deck (default reltol). The
+current rings at the corners of the ramp. Both decks now read it over the
+middle half of a 40 ns ramp and agree at 30.09 pF (tt).
+
+The first noise run saved no noise vectors, because the ``save`` list of
+the transient also holds for later analyses, so the control block issues
+``save all`` before the noise run. With ``rshunt = 1e12`` on every node
+and 1 Tohm holds, the floating summing nodes sat at 0.03 V instead of
+0.60 V in the noise run's operating point. With 1 Gohm holds and no
+rshunt, tt and ss_cold held their levels, but at ff_hot sa sat at 0.32 V
+against 0.66 V, because the junctions on the summing node leak about
+0.3 nA at 105 C. The holds are now noiseless 10 Mohm resistors on the
+summing nodes and 100 Mohm on the gates, whose corners lie near 0.5 kHz,
+well below the 10 kHz start of the noise integral. The bench fails if
+y1a, y1b or sa sits more than 20 mV from the transient's phase-2 level.
+
+Read at the island tops, the noise density stayed near 0.55 nV/rtHz up to
+100 GHz, and the integral did not converge. Behind the 50 ohm plate source
+the switch's white noise appears on both plates of the island capacitor
+alike, which moves no charge. The deck now reads the voltage across each
+capacitor, which falls above about 35 MHz.
+
+The trip search's ``stop when`` breaks print "simulation interrupted",
+which the log check of the whole-converter runs treats as an error. The
+model bench takes out exactly as many of those lines as the deck sets
+breaks, and fails on any other count.
+
 4. Layout
 =========
 
