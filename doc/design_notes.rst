@@ -362,6 +362,23 @@ converter then read 644 uW at tt against the plan's 640 uW. ib1 is now
 block, reads 242.6 uA at tt and 37.2 uA a side of slew with 0.774 mS at
 ss_cold (single runs).
 
+2.7 Trim search
+---------------
+
+The first search raised READY on the same CLK edge that loaded its result
+into TRIM. The model's testbench, which waits for READY and then reads
+TRIM, read the code of the last trial instead (Ct(4) + 0.3 Cu gave 5,
+Ct(15) + 0.7 Cu gave 17). READY now rises with FRAME, one tick after TRIM
+takes the result, and the model's directed cases end on the expected codes.
+
+A trial's count of ones moves in steps of 2·Cfb/64, about 0.27 Cu. In the
+model at typical parameters, noise off, a count of exactly 32 covered
+baselines from Ct(n) + 0.35 Cu to Ct(n) + 0.65 Cu about the boundary at
+Ct(n) + 0.5 Cu, and the search keeps a bit only above 32. The residual after
+the search therefore lies between about -0.33 and +0.67 Cu rather than
+within ±0.5 Cu, and the directed case Ct(n) + 0.7 Cu ends on n + 1 with
+only 0.03 Cu to spare (codes 4, 15 and 27).
+
 3. Benches
 ==========
 

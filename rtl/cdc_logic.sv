@@ -384,12 +384,14 @@ module cdc_logic (
   // READY is low from a CAL edge to the first conversion after the search,
   // and from a load that changes the code outside sample 0 to the next
   // sample 0, so a conversion run wholly with READY high used one code.
+  // READY rises with FRAME, a tick after the code, so TRIM is never read
+  // on the edge that changes it.
   always_ff @(posedge clk or negedge run_late)
-    if (!run_late)                                     settled <= 1'b1;
-    else if (cal_edge || search_request || searching)  settled <= 1'b0;
-    else if (tick == 2'b00 && first_sample)            settled <= 1'b1;
+    if (!run_late)                                       settled <= 1'b1;
+    else if (cal_edge || search_request || searching)    settled <= 1'b0;
+    else if (decision_tick && first_sample)              settled <= 1'b1;
     else if (tick == 2'b00 && trim_ld && !search_held
-             && trim_in != code)                       settled <= 1'b0;
+             && !first_sample && trim_in != code)        settled <= 1'b0;
 
   assign ready = run_late & settled;
 

@@ -298,7 +298,7 @@ def check_plates(samples, states):
     The plates sit at their phase-1 level in ticks 0 and 1 and at their
     phase-2 level in ticks 2 and 3. The feedback plate takes its phase-2
     level only when BS, the decision of this sample, is 1. READY falls with
-    a load that changes the code and rises in tick 1 of the next sample 0.
+    a load that changes the code and rises with FRAME in the next sample 0.
     """
     loaded_at = None
     previous = FIRST_BIT
@@ -315,7 +315,7 @@ def check_plates(samples, states):
             plate = chop if late else 1 - chop
             feedback = chop if late and decision else 1 - chop
             restart = None if loaded_at is None else (loaded_at // SAMPLES + 1) * SAMPLES
-            waiting = restart is not None and (number, index) <= (restart, 0)
+            waiting = restart is not None and (number, index) <= (restart, 1)
             expected = dict(pa=plate, pb=1 - plate, fa=feedback, fb=1 - feedback,
                             bs=decision if late else previous, th=1, ready=int(not waiting))
             wrong = {name: getattr(tick, name) for name, value in expected.items()

@@ -187,8 +187,6 @@ def test_decibels_take_the_worst_phase():
 # Trim search
 # ----------------------------------------------------------------------------
 
-# listed miss until the logic carries the trim search behind CAL
-@pytest.mark.xfail(strict=True, reason="cdc_logic has no trim search yet, so READY never falls after CAL")
 @pytest.mark.parametrize("fraction, step", [(0.3, 0), (0.7, 1)])
 def test_search_ends_on_the_nearest_code(typical, fraction, step):
     cu, ch = typical.values["cu"], typical.values["ch"]

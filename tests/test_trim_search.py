@@ -196,10 +196,10 @@ def check_search(samples, start, table, restarted=False):
             raise CheckError(f"trial {trial} counted {ones} ones, the stub gave {table[code]}")
 
     first = samples[start + SEARCH_LENGTH]
-    if (first[0].th, first[0].ready) != (0, 0):
-        raise CheckError(f"th or READY rose before tick 1 of sample 0: {first[0]}")
-    if (first[1].th, first[1].ready, first[1].rst, first[2].frame) != (1, 1, 1, 1):
-        raise CheckError(f"sample 0 after the search: {first[1]}, frame {first[2].frame}")
+    if (first[0].th, first[0].ready, first[1].ready) != (0, 0, 0):
+        raise CheckError(f"th rose before tick 1 or READY before tick 2 of sample 0: {first[:2]}")
+    if (first[1].th, first[1].rst, first[2].ready, first[2].frame) != (1, 1, 1, 1):
+        raise CheckError(f"sample 0 after the search: {first[1:3]}")
     if first[1].trim != result:
         raise CheckError(f"TRIM reads {first[1].trim:05b} after the search, expected {result:05b}")
     return first[1].trim
@@ -233,7 +233,7 @@ def check_conversion(samples, start):
     if states[0] != 0 or lengths != CHOP_BLOCKS:
         raise CheckError(f"chopper blocks {lengths[:3]} ... starting from {states[0]}")
     for number, sample in enumerate(block):
-        if (sample[1].th, sample[1].ready, sample[1].rst, sample[2].frame) != (1, 1, int(number == 0),
+        if (sample[1].th, sample[2].ready, sample[1].rst, sample[2].frame) != (1, 1, int(number == 0),
                                                                                int(number == 0)):
             raise CheckError(f"conversion sample {number}: {sample[1]}, frame {sample[2].frame}")
 

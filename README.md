@@ -87,8 +87,8 @@ released between CLK edges, sample 0 starts 16.25 to 16.5 us later.
 A tester reads BS on the CLK edge that starts tick 3 of each sample, and
 starts a conversion at the first such edge with FRAME high. A conversion is
 valid when READY stays high from its FRAME to the next. READY falls when
-TRIM_LD changes the code outside sample 0, and rises again in tick 1 of the
-next sample 0.
+TRIM_LD changes the code outside sample 0, and rises again with FRAME in
+the next sample 0.
 
 ### 2.1 Trim search
 
@@ -102,9 +102,15 @@ its first sample and counts the ones of BS over 64 samples, and the bit is
 kept when the count exceeds 32. Each trial's chopper blocks are 16, 32 and
 16 samples long, so the OTA1 offset cancels from the count. After the fifth
 trial (320 samples in all) the Cu/2 cell is switched back in, TRIM holds the
-result, and a conversion starts with sample 0. READY rises in tick 1 of that
-sample, ahead of FRAME. With the cell in, the residual lies within Cu/2
-plus one count of the search (about 17/64 Cu).
+result, and a conversion starts with sample 0. READY rises with FRAME in
+that sample, a tick after TRIM has taken the result.
+
+One count of a trial is 2 Cfb/64, about 0.27 Cu, and a count of exactly 32
+covers residuals within about 0.15 Cu of a code boundary. Because such a
+count drops the bit, the residual Cx' - Ct after the search lies between
+about -0.33 Cu and +0.67 Cu (noise-free model at typical parameters), and
+a baseline 0.3 Cu above Ct(n) ends on code n and one 0.7 Cu above it on
+n + 1.
 
 During the search FRAME stays low, BS carries the decisions of the trials and
 TRIM shows the code under trial. Commands that meet a search are handled as
