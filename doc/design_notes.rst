@@ -490,6 +490,17 @@ every DC point needs gmin stepping, and the switched-capacitor CMFB node
 has no DC path, so ota1_open holds the CMFB node with a bench servo found
 from a transient, and its DC sweeps are coarse.
 
+3.10 Logic testbench
+--------------------
+
+The first full run of logic_tb judged three conversions and three means
+instead of four, because the trim-load step started 100 samples into the
+second conversion, whose READY then fell, so that conversion was never
+closed. The step now waits for the next FRAME first. The testbench fails
+when fewer conversions, means, searches, trials or gaps are judged than its
+sequence calls for, so a step that silently stops checking shows as a
+failure.
+
 4. Layout
 =========
 

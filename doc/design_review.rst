@@ -31,8 +31,11 @@ are in the README.
      - serious
      - A separate Cu/2 cell is switched out during the search and back in
        afterwards, so the residual lies within +-Cu/2.
-     - The cell is in ``frontend`` and enabled by ``th`` from ``cdc_logic``
-       (held in). The search, the trim row and the directed cases are *later*.
+     - The cell is in ``frontend``, switched by ``th`` from the search in
+       ``cdc_logic``. ``logic_tb`` runs the directed cases Ct(n) + 0.3, 0.5
+       and 0.7 Cu for n = 4, 15 and 27 against the model (row
+       ``logic_bench``), and ``tests/test_trim_search.py`` the counts of 32
+       and 33 and the bit order. The trim row is *later*.
    * - 2
      - A unipolar feedback DAC equal to the span clips at Cr = +0.95 pF at the
        low MIM corner and drives int2 out of range.
@@ -70,8 +73,9 @@ are in the README.
      - moderate
      - The reset occupies phase 1 of sample 0 and its phase 2 integrates; the
        blocks are 25, 50 x 19, 25.
-     - ``tests/test_logic.py`` checks the blocks and a zero CoI2-weighted sum
-       on the RTL. The model run with a 3 mV offset is *later*.
+     - ``tests/test_logic.py`` and ``logic_tb`` check the blocks and a zero
+       CoI2-weighted sum on the RTL. The model run with a 3 mV offset is
+       *later*.
    * - 7
      - OTA1 sized at tt settles too slowly at ss_cold.
      - moderate
@@ -162,7 +166,8 @@ finding touched it. The table below follows the same form.
      - moderate
      - Phase 1 waits for the run flag, so a reset takes both phases low and
        the delayed copies follow in order.
-     - ``tests/test_logic.py``, RST_N asserted in each tick.
+     - ``tests/test_logic.py`` and ``logic_tb``, RST_N asserted in each
+       tick.
    * - 17
      - The ideal mean counted only the bench pad and left out 74.5 fF of the
        front end's own capacitance on each electrode node.
@@ -177,8 +182,9 @@ finding touched it. The table below follows the same form.
      - The logic reports and feeds back a fixed bit in sample 0 (and in the
        warm-up samples).
      - ``tests/test_logic.py`` drives the latch to 1 in every sample 0 and
-       reads 0 on BS, and ``modulator`` checks BS of sample 0 in every run
-       (row ``first_bit``). The solver check of the design notes (1.12).
+       ``logic_tb`` in every reset sample, and both read 0 on BS.
+       ``modulator`` checks BS of sample 0 in every run (row ``first_bit``).
+       The solver check of the design notes (1.12).
 
 3. Changed Plan
 ===============

@@ -40,10 +40,16 @@ removed. Every other row that is not met, or has no figure, is listed in
 | bias_startup | 0.16 to 0.36 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met |
 | bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met |
 | agreement, noise, rejection, trim | | | model | not built |
-| logic_bench, logic_reset, flow rows | | | logic bench and flow | not built |
+| logic_bench | 0 failed checks | 0 | logic_tb, no corners | met, single `signoff sim` run |
+| logic_reset | 0 unknown outputs | 0 | logic_tb, no corners | met, single `signoff sim` run |
+| flow rows | | | logic flow | not built |
 
 The planted fault (bias start-up device on the wrong gate line) failed
-bias_startup as intended. power_uw leaves out the logic core, whose supply
+bias_startup as intended. The logic rows come from a later single
+`signoff sim signoff/cdc.toml logic_tb` run, and the planted logic fault
+(search_keeps_32, a bit kept at a count of exactly 32) made that bench
+report 6 failed checks when run by hand on a patched copy. The fault check
+of a whole `signoff run` has not been run on it. power_uw leaves out the logic core, whose supply
 current the phases bench prints (2.64 uA, or 4.8 uW, at tt in kit cells,
 from a single-bench run). The phase generator gives non-overlap gaps of at
 least 119.8 ns and a delayed-phase lag of at least 3.8 ns (phases, ss_cold,
@@ -139,6 +145,19 @@ Run the unit tests and the whole sign-off, then print the open items:
 
     make test
 
+The logic testbench (`benches/logic_tb.sv`) runs cdc_logic with the
+real-number model at the typical parameters of
+`tests/cases/model_typical.txt`, noise off, and counts failed checks and
+unknown outputs. It checks the outputs in reset and at every CLK edge, the
+phase non-overlap and gap order, the chopper blocks and their CoI2-weighted
+sum, one FRAME per conversion, the fixed first bit in every reset sample,
+trim loads with READY, nine searches for Ct(n) + 0.3, 0.5 and 0.7 Cu
+(n = 4, 15 and 27) with every trial checked against the count of the trial
+before, four conversion means within 0.003 of the ideal, and RST_N asserted
+in each tick. Run it alone with
+
+    signoff sim signoff/cdc.toml logic_tb
+
 `make` alone synthesises the logic to `build/logic/cdc_logic.spice` in kit
 cells and writes its mixed view, `build/logic/cdc_logic_mixed.spice`, which
 runs the RTL in Icarus through ngspice's d_cosim (ivlng) and drives every
@@ -183,6 +202,7 @@ listed below.
 | int1_step | each corner | about 9 min |
 | quantizer | ss_cold, 10 samples | under 10 min each |
 | int2_step, bias_startup | each corner | under 2 min |
+| logic_tb | none (Icarus) | 9 s, 8.3 CPU-seconds (single run) |
 
 The whole `signoff run` took 55 minutes and `.ci/run` about 57, against the
 30 minutes that CI aims at. cdc_tt and the nine modulator runs set the
