@@ -40,10 +40,16 @@ removed. Every other row that is not met, or has no figure, is listed in
 | bias_startup | 0.16 to 0.36 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met |
 | bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met |
 | agreement, noise, rejection, trim | | | model | not built |
-| logic_bench, logic_reset, flow rows | | | logic bench and flow | not built |
+| logic_bench | 0 failed checks | 0 | logic_tb, no corners | met, single `signoff sim` run |
+| logic_reset | 0 unknown outputs | 0 | logic_tb, no corners | met, single `signoff sim` run |
+| flow rows | | | logic flow | not built |
 
 The planted fault (bias start-up device on the wrong gate line) failed
-bias_startup as intended. power_uw leaves out the logic core, whose supply
+bias_startup as intended. The logic rows come from a later single
+`signoff sim signoff/cdc.toml logic_tb` run, and the planted logic fault
+(search_keeps_32, a bit kept at a count of exactly 32) made that bench
+report 6 failed checks when run by hand on a patched copy. The fault check
+of a whole `signoff run` has not been run on it. power_uw leaves out the logic core, whose supply
 current the phases bench prints (2.64 uA, or 4.8 uW, at tt in kit cells,
 from a single-bench run). The phase generator gives non-overlap gaps of at
 least 119.8 ns and a delayed-phase lag of at least 3.8 ns (phases, ss_cold,
@@ -87,8 +93,8 @@ released between CLK edges, sample 0 starts 16.25 to 16.5 us later.
 A tester reads BS on the CLK edge that starts tick 3 of each sample, and
 starts a conversion at the first such edge with FRAME high. A conversion is
 valid when READY stays high from its FRAME to the next. READY falls when
-TRIM_LD changes the code outside sample 0, and rises again in tick 1 of the
-next sample 0.
+TRIM_LD changes the code outside sample 0, and rises again with FRAME in
+the next sample 0.
 
 ### 2.1 Trim search
 
@@ -102,9 +108,15 @@ its first sample and counts the ones of BS over 64 samples, and the bit is
 kept when the count exceeds 32. Each trial's chopper blocks are 16, 32 and
 16 samples long, so the OTA1 offset cancels from the count. After the fifth
 trial (320 samples in all) the Cu/2 cell is switched back in, TRIM holds the
-result, and a conversion starts with sample 0. READY rises in tick 1 of that
-sample, ahead of FRAME. With the cell in, the residual lies within Cu/2
-plus one count of the search (about 17/64 Cu).
+result, and a conversion starts with sample 0. READY rises with FRAME in
+that sample, a tick after TRIM has taken the result.
+
+One count of a trial is 2 Cfb/64, about 0.27 Cu, and a count of exactly 32
+covers residuals within about 0.15 Cu of a code boundary. Because such a
+count drops the bit, the residual Cx' - Ct after the search lies between
+about -0.33 Cu and +0.67 Cu (noise-free model at typical parameters), and
+a baseline 0.3 Cu above Ct(n) ends on code n and one 0.7 Cu above it on
+n + 1.
 
 During the search FRAME stays low, BS carries the decisions of the trials and
 TRIM shows the code under trial. Commands that meet a search are handled as
@@ -132,6 +144,19 @@ Run the converter at the typical corner and print its figures:
 Run the unit tests and the whole sign-off, then print the open items:
 
     make test
+
+The logic testbench (`benches/logic_tb.sv`) runs cdc_logic with the
+real-number model at the typical parameters of
+`tests/cases/model_typical.txt`, noise off, and counts failed checks and
+unknown outputs. It checks the outputs in reset and at every CLK edge, the
+phase non-overlap and gap order, the chopper blocks and their CoI2-weighted
+sum, one FRAME per conversion, the fixed first bit in every reset sample,
+trim loads with READY, nine searches for Ct(n) + 0.3, 0.5 and 0.7 Cu
+(n = 4, 15 and 27) with every trial checked against the count of the trial
+before, four conversion means within 0.003 of the ideal, and RST_N asserted
+in each tick. Run it alone with
+
+    signoff sim signoff/cdc.toml logic_tb
 
 `make` alone synthesises the logic to `build/logic/cdc_logic.spice` in kit
 cells and writes its mixed view, `build/logic/cdc_logic_mixed.spice`, which
@@ -177,6 +202,7 @@ listed below.
 | int1_step | each corner | about 9 min |
 | quantizer | ss_cold, 10 samples | under 10 min each |
 | int2_step, bias_startup | each corner | under 2 min |
+| logic_tb | none (Icarus) | 9 s, 8.3 CPU-seconds (single run) |
 
 The whole `signoff run` took 55 minutes and `.ci/run` about 57, against the
 30 minutes that CI aims at. cdc_tt and the nine modulator runs set the
