@@ -2,15 +2,15 @@
 # model.py  model parameters from block runs, then the model
 # ============================================================================
 
-import importlib.util
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from cdc import model
 from model_params import NAMES, measure, write_parameters
-from runs import ROOT, RunError, environment
+from runs import environment
 
 PARAMETER_FILE = "model_params.txt"
 
@@ -38,13 +38,7 @@ def main():
     # Hand-over to the model
     # ------------------------------------------------------------------------
 
-    model = ROOT / "cdc" / "model.py"
-    if not model.is_file():
-        raise RunError(f"model: {model} is missing, so noise, rejection and trim have no figure")
-    spec = importlib.util.spec_from_file_location("cdc.model", model)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.main(folder / PARAMETER_FILE, folder)
+    model.bench(folder / PARAMETER_FILE, folder)
 
 
 if __name__ == "__main__":

@@ -479,6 +479,7 @@ def measure(folder, header, netlist, vdd, cpu=None):
     """Every model parameter at this corner, in SI units. cpu, if given,
     receives each deck's CPU seconds."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     temp = header_temperature(header)
     times = {} if cpu is None else cpu
 

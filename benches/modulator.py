@@ -9,7 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from cdc import bitstream, converter, records
+from concurrent.futures import ThreadPoolExecutor
+
+from cdc import bitstream, converter, model, records
+from model_params import measure
 from runs import MISMATCH, PAD, ROOT, capacitances, code_levels, core_netlist, environment, fill, run_parallel
 
 SAMPLES = 200
@@ -60,9 +63,17 @@ def main():
             "OPTIONS": options, "MAXSTEP": maxstep}))
         jobs.append((name, cx_input, code, run))
 
-    run_parallel([(name, run) for name, _cx, _code, run in jobs])
+    # The model's parameters come from block runs of this corner, made
+    # beside the three whole-converter runs.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        parameters = pool.submit(measure, folder / "params", header, netlist, vdd)
+        run_parallel([(name, run) for name, _cx, _code, run in jobs])
+        values = parameters.result()
+    behaviour = model.Model(model.compile_model(folder / "model"), folder / "model", values)
+    model_means = model.dc_means(behaviour, [run for run in RUNS if run[0] in chosen], cu, ch, cp, SAMPLES)
 
     worst = 0.0
+    delta = 0.0
     first_bit_errors = 0
     for name, cx_input, code, run in jobs:
         record = records.read(run / "record.txt", ["clk", "frame", "bs"])
@@ -76,8 +87,14 @@ def main():
         print(f"ideal_{name} = {ideal:.4f}")
         worst = max(worst, abs(measured - ideal))
         first_bit_errors += int(bits[0] != FIRST_BIT)
+        model_code, model_mean, _ideal = model_means[name]
+        if model_code != code:
+            raise SystemExit(f"modulator: the model took code {model_code} for {name}, the circuit {code}")
+        print(f"model_mean_{name} = {model_mean:.4f}")
+        delta = max(delta, abs(model_mean - measured))
     print(f"first_bit_errors = {first_bit_errors}")
     print(f"mean_error = {worst:.5f}")
+    print(f"model_delta = {delta:.5f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # model.py  real-number model runs in Icarus and their figures
 # ============================================================================
 
+import json
 import math
 import resource
 import subprocess
@@ -49,6 +50,8 @@ SWEEP = np.linspace(-1.2e-12, 1.2e-12, 13)
 SWEEP_CODE = 12
 WINDOW = 0.25
 MODULATOR_SAMPLES = 200
+CURVE_FREQUENCIES = (50.0, 150.0, 500.0, 1500.0, 5000.0, 15000.0, 50000.0)
+CURVE_PHASES = 4
 
 
 class ModelError(RuntimeError):
@@ -290,10 +293,11 @@ def noise(model, count=NOISE_CONVERSIONS, seed=NOISE_SEED):
     record = model.run(pair(cs1, noise=True, seed=seed), count * CONVERSION, trim=code, label="noise")
     values = results(model.values, record.bits)
     return {"noise_af": float(np.std(values, ddof=1) * 1e18),
-            "noise_mean_error_af": float((values.mean() - residual) * 1e18)}
+            "noise_mean_error_af": float((values.mean() - residual) * 1e18),
+            "noise_results_af": [float((value - residual) * 1e18) for value in values]}
 
 
-def rejection(model, phases=REJECTION_PHASES):
+def rejection(model, phases=REJECTION_PHASES, frequency=INTERFERER_HZ):
     """Worst interferer error over phases, noise off, as
     20 log10(Cip Vi / (VDD dCx)); from the residue-corrected results and,
     for comparison, from the plain CoI2 results."""
@@ -307,7 +311,8 @@ def rejection(model, phases=REJECTION_PHASES):
     base_plain = results(model.values, reference.bits)[0]
     errors, plain_errors = [], []
     for index in range(phases):
-        loud = replace(quiet, cip=COUPLING, vi=INTERFERER, phase=2 * math.pi * index / phases)
+        loud = replace(quiet, cip=COUPLING, vi=INTERFERER, fi=frequency,
+                       phase=2 * math.pi * index / phases)
         record = model.run(loud, CONVERSION, trim=code, states=True, label="rejection")
         errors.append(corrected_results(model.values, record, cx_input, code)[0] - base)
         plain_errors.append(results(model.values, record.bits)[0] - base_plain)
@@ -316,6 +321,15 @@ def rejection(model, phases=REJECTION_PHASES):
     scale = COUPLING * INTERFERER / model.values["vdd"]
     return {"rejection_db": decibels(scale, worst), "rejection_plain_db": decibels(scale, worst_plain),
             "rejection_worst_af": worst * 1e18, "rejection_errors_af": [error * 1e18 for error in errors]}
+
+
+def rejection_curve(model, frequencies=CURVE_FREQUENCIES, phases=CURVE_PHASES):
+    """Worst residue-corrected rejection over a few phases at each frequency."""
+    rows = []
+    for frequency in frequencies:
+        figures = rejection(model, phases, frequency)
+        rows.append((float(frequency), figures["rejection_db"]))
+    return rows
 
 
 def decibels(scale, error):
@@ -339,7 +353,8 @@ def trim_yield(model, draws=TRIM_DRAWS, seed=TRIM_SEED):
         residuals.append(cx_input - converter.trim_capacitance(code, cu, ch))
     residuals = np.array(residuals)
     return {"trim_yield_pct": float(100 * np.mean(np.abs(residuals) <= TRIM_LIMIT)),
-            "trim_worst_residual_ff": float(np.max(np.abs(residuals)) * 1e15)}
+            "trim_worst_residual_ff": float(np.max(np.abs(residuals)) * 1e15),
+            "trim_residuals_ff": [float(value * 1e15) for value in residuals]}
 
 
 def trim_directed(model, codes=(4, 15, 27)):
@@ -410,6 +425,56 @@ def ideal_error(model, residuals=(-0.9e-12, 0.0, 0.9e-12)):
         ideal = converter.ideal_mean(cx_input, SWEEP_CODE, model.values["cu"], model.values["ch"])
         rows.append((residual, bitstream.mean(record.bits), ideal))
     return rows
+
+
+# ----------------------------------------------------------------------------
+# Sign-off bench
+# ----------------------------------------------------------------------------
+
+def bench(parameter_file, folder):
+    """Figures of the model bench at one corner. The curves for the datasheet
+    go to curves.json in the same folder."""
+    folder = Path(folder)
+    model = Model(compile_model(folder / "model"), folder / "model", read_parameters(parameter_file))
+    curves = {}
+
+    figures = noise(model)
+    curves["noise_results_af"] = figures.pop("noise_results_af")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print("note: noise_af holds OTA1 and switch noise from .noise and kT/C as an estimate")
+
+    figures = rejection(model)
+    curves["rejection_errors_af"] = figures.pop("rejection_errors_af")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    curves["rejection_curve_db"] = rejection_curve(model)
+
+    figures = trim_yield(model)
+    curves["trim_residuals_ff"] = figures.pop("trim_residuals_ff")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    misses = 0
+    for code, fraction, expected, found in trim_directed(model):
+        print(f"trim Ct({code}) + {fraction} Cu: expected {expected}, found {found}")
+        misses += found != expected
+    print(f"trim_directed_misses = {misses}")
+
+    for name, value in offset_shift(model).items():
+        print(f"{name} = {value:.4f}")
+
+    sweep = integrator_sweep(model)
+    curves["transfer"] = [(residual, mean) for residual, _peak1, _peak2, mean in sweep]
+    curves["int1_peak_v"] = [(residual, peak) for residual, peak, _peak2, _mean in sweep]
+    curves["int2_peak_v"] = [(residual, peak) for residual, _peak1, peak, _mean in sweep]
+    print(f"int1_peak_v = {max(peak for _r, peak, _p, _m in sweep):.4f}")
+    print(f"int2_peak_v = {max(peak for _r, _p, peak, _m in sweep):.4f}")
+    print(f"window_v = {WINDOW}")
+
+    for label, seconds in model.cpu.items():
+        print(f"cpu_{label}_s = {seconds:.1f}")
+    print(f"cpu_model_s = {sum(model.cpu.values()):.1f}")
+    (folder / "curves.json").write_text(json.dumps(curves, indent=1) + "\n")
 
 
 # ----------------------------------------------------------------------------
