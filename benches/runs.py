@@ -94,7 +94,9 @@ def capacitances(folder, header, netlist, vdd):
     swings over that whole range in a sample, half on each side of the
     summing-node level, so this is the Cp of Cx' = Cx + Cp/2. The off
     excitation switches leak about 1.3 uA at ff_hot, so the ramp is fast and
-    the leakage, read at both levels, is taken out of the charge.
+    the leakage, read at both levels, is taken out of the charge. The
+    maximum step is 50 ps because ngspice's .meas avg over a current that
+    steps at the ramp's corners read 0.65 % high at 0.5 ns (0.04 % at 50 ps).
     """
     terminals = " ".join(frontend_terminals(subckt_ports(netlist, "frontend")))
     start, stop, end = RAMP_START, RAMP_START + RAMP, RAMP_START + RAMP + SETTLE
@@ -113,7 +115,7 @@ Ve2    e2    0 pwl(0 0 {start} 0 {stop} {vdd})
 Cpad1  e1    0 {PAD}
 Cpad2  e2    0 {PAD}
 XFE    {terminals} frontend
-.tran 0.1n {end + HOLD} 0 0.5n
+.tran 0.1n {end + HOLD} 0 0.05n
 .meas tran icu avg i(vcu) from={start} to={end}
 .meas tran ich avg i(vch) from={start} to={end}
 .meas tran ie1 avg i(ve1) from={start} to={end}

@@ -618,3 +618,18 @@ The first searches against the model ended one count high at Ct(15) +
 the same clock edge, and the testbench read TRIM as soon as READY rose,
 before the code's update had landed, so it reported the code of the last
 trial. The testbench now reads TRIM half a clock cycle after READY rises.
+
+5.4 Unit cells read high by the capacitance run
+-----------------------------------------------
+
+The DAC run of the model bench read Cu as 235.01 fF at tt, which is the
+kit's value for the 10.69 µm cell (2 fF/µm² over 10.84 µm squared), while
+the capacitance run of cdc_tt, the modulator and the model bench read
+236.7 fF. That run took the mean current of a 1 V ramp with ``.meas avg``
+at a 0.5 ns maximum step, and ngspice's average over a current that steps
+at the ramp's corners came out 0.65 % high (0.04 % at 50 ps, 0.006 % at
+20 ps). The same bias lifted Ch and Cp. The run now uses a 50 ps maximum
+step, which costs about 0.8 CPU-seconds more. cu, ch and Cp set the ideal
+means and the codes of cdc_tt and the modulator. At tt the ideal of cdc_tt
+at code 26 rises from 0.516 to 0.530, about half of the gap in 1.8, and the
+nearest code becomes 27. The modulator's 16 pF run moves from code 22 to 23.
