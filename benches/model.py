@@ -23,10 +23,12 @@ def main():
     folder, header, netlist, vdd = environment()
 
     # block runs
-    cpu = {}
-    values = measure(folder, header, netlist, vdd, cpu)
+    cpu, details = {}, {}
+    values = measure(folder, header, netlist, vdd, cpu, details)
     for name in NAMES:
         print(f"{name} = {values[name]:.6e}")
+    for name, value in details.items():
+        print(f"{name}_ff = {value * 1e15:.3f}")
     for name, note in ESTIMATES.items():
         print(f"note: {name} is {note}")
     for deck, seconds in cpu.items():

@@ -21,8 +21,22 @@ BOLTZMANN = 1.380649e-23
 SAMPLE = 1e-6
 
 # Names and order of the parameter file
-NAMES = ["vdd", "cu", "ch", "cp", "cint", "k2", "a1", "a2", "gain1", "settle1",
-         "q_offset", "noise_q", "ktc_q", "ota_offset"]
+NAMES = ["vdd", "c0_high", "c0_low", "cfb", "cbit0", "cbit1", "cbit2", "cbit3", "cbit4", "cp",
+         "cint", "k2", "a1", "a2", "gain1", "settle1", "q_offset", "noise_q", "ktc_q", "ota_offset"]
+
+# DAC run: each setting is made while the plates are down, then the plate
+# control named rises and falls. The trim bits are set one at a time over
+# th high, so each bit reads as the difference from c0_high.
+DAC_SETTINGS = [("c0_low", "p", ()), ("c0_high", "p", ("th",)),
+                ("cbit0", "p", ("th", "t0")), ("cbit1", "p", ("th", "t1")), ("cbit2", "p", ("th", "t2")),
+                ("cbit3", "p", ("th", "t3")), ("cbit4", "p", ("th", "t4")), ("feedback", "f", ())]
+DAC_STATIC = ("th", "t0", "t1", "t2", "t3", "t4")
+DAC_STEP = 150e-9
+DAC_EDGE = 1e-9
+DAC_READ = 2e-9
+DAC_EARLY = 50e-9
+DAC_SETTLED = 1e-15
+DAC_SIDES = ("a", "b")
 
 # int1 run: ten reset samples, then one plate level a sample. Samples 2 and 3
 # are the largest phase-2 charge, 5 pC a side, up to and down from the top of
@@ -50,10 +64,8 @@ NOISE_TAIL = 0.01
 POLY_TOLERANCE = 0.2
 
 # kT/C of phase 1 per side: the largest electrode, its node and every DAC
-# top plate (C0, search cell, full trim and 2 Cfb)
+# top plate (C0 with the search cell, full trim and 2 Cfb)
 ELECTRODE = 16e-12
-TOP_UNITS = 1 + 31 + 2 * converter.FEEDBACK_UNITS
-TOP_HALVES = 1 + 2 * converter.FEEDBACK_HALVES
 
 
 class ParameterError(ValueError):
@@ -458,9 +470,119 @@ def measure_noise(folder, header, netlist, vdd, temp):
     return {"noise_q": island * rms / 2, "noise_v": rms, "island_noise": island}, cpu
 
 
-def ktc_capacitance(cu, ch, cp):
+def ktc_capacitance(dac, cp):
     """Capacitance sampled per side at the end of phase 1."""
-    return ELECTRODE + cp + TOP_UNITS * cu + TOP_HALVES * ch
+    return ELECTRODE + cp + dac.top_plates()
+
+
+# ----------------------------------------------------------------------------
+# Front-end DACs: C0, search cell, trim bits and Cfb
+# ----------------------------------------------------------------------------
+
+def pwl(changes, vdd):
+    """PWL corners of a control that starts low and takes each (time, high) change."""
+    points, level = ["0 0"], 0.0
+    for instant, high in changes:
+        points += [f"{seconds(instant)} {level:g}", f"{seconds(instant + DAC_EDGE)} {vdd if high else 0:g}"]
+        level = vdd if high else 0.0
+    return " ".join(points)
+
+
+def dac_schedule(vdd):
+    """Control sources, read lines and the end time of the DAC run.
+
+    Setting j is made at (1 + 3j) steps, its plate control rises one step
+    later and falls one step after that. Every edge is read just before it,
+    just before the next one, and DAC_EARLY before that to show it settled.
+    """
+    changes = {name: [] for name in ("p", "f") + DAC_STATIC}
+    edges = []
+    for index, (_name, plate, static) in enumerate(DAC_SETTINGS):
+        start = (1 + 3 * index) * DAC_STEP
+        for control in DAC_STATIC:
+            changes[control].append((start, control in static))
+        changes[plate] += [(start + DAC_STEP, True), (start + 2 * DAC_STEP, False)]
+        edges += [start + DAC_STEP, start + 2 * DAC_STEP]
+
+    sources = [f"V{name:<5} {name:<5} 0 pwl({pwl(changes[name], vdd)})" for name in changes]
+    reads = []
+    for index, edge in enumerate(edges):
+        for side in DAC_SIDES:
+            for kind, instant in (("before", edge - DAC_READ), ("early", edge + DAC_STEP - DAC_EARLY),
+                                  ("after", edge + DAC_STEP - DAC_READ)):
+                reads.append(f".meas tran q{side}_{index}_{kind} find v(q{side}) at={seconds(instant)}")
+    end = (1 + 3 * len(DAC_SETTINGS)) * DAC_STEP
+    return "\n".join(sources), "\n".join(reads), end
+
+
+def edge_charges(reads, side, count):
+    """Charge of each edge on one side, in coulombs, from the meter reads in volts.
+
+    An edge must have settled: its meter may move by no more than
+    DAC_SETTLED over the last DAC_EARLY before the next edge.
+    """
+    charges = []
+    for index in range(count):
+        before, early, after = (reads[f"q{side}_{index}_{kind}"] * 1e-12 for kind in ("before", "early", "after"))
+        if not all(math.isfinite(value) for value in (before, early, after)):
+            raise ParameterError(f"DAC: edge {index} of side {side} is not finite")
+        if abs(after - early) > DAC_SETTLED:
+            raise ParameterError(f"DAC: edge {index} of side {side} still moved {(after - early) * 1e15:.2f} fC "
+                                 f"in its last {DAC_EARLY * 1e9:.0f} ns")
+        charges.append(after - before)
+    return charges
+
+
+def dac_capacitances(charges, vdd):
+    """C0, the trim bits and Cfb of one side from its edge charges.
+
+    Each setting gives a rise and a fall. Half their difference is the
+    charge that the plate control moves, with any steady leakage taken out,
+    and over VDD the capacitance. A setting's fall must return its rise
+    within 2 %, or the plates did not come back to where they started.
+    """
+    if len(charges) != 2 * len(DAC_SETTINGS):
+        raise ParameterError(f"DAC: {len(charges)} edge charges, expected {2 * len(DAC_SETTINGS)}")
+    if vdd <= 0:
+        raise ParameterError("DAC: the supply is not positive")
+    moved = {}
+    for index, (name, _plate, _static) in enumerate(DAC_SETTINGS):
+        rise, fall = charges[2 * index], charges[2 * index + 1]
+        scale = max(abs(rise), abs(fall), DAC_SETTLED)
+        if abs(rise + fall) > 0.02 * scale + DAC_SETTLED:
+            raise ParameterError(f"DAC: {name} rose by {rise * 1e15:.2f} fC and fell by {-fall * 1e15:.2f} fC")
+        moved[name] = (rise - fall) / 2 / vdd
+
+    values = {"c0_low": moved["c0_low"], "c0_high": moved["c0_high"], "cfb": moved["feedback"] / 2}
+    for bit in range(converter.TRIM_BITS):
+        values[f"cbit{bit}"] = moved[f"cbit{bit}"] - moved["c0_high"]
+    if values["cfb"] <= 0:
+        raise ParameterError(f"DAC: the feedback plate moved {moved['feedback'] * vdd * 1e15:.2f} fC")
+    return values
+
+
+def measure_dac(folder, header, netlist, vdd):
+    """DAC capacitances of each side, as the top plates receive them."""
+    sources, reads, end = dac_schedule(vdd)
+    deck = folder / "model_dac.sp"
+    deck.write_text(fill(ROOT / "benches" / "model_dac.sp", {
+        "HEADER": header, "NETLIST": netlist, "CONTROLS": sources, "READS": reads, "END": seconds(end)}))
+    log, cpu = run_deck(deck, folder, "model_dac")
+    return dac_from_log(log, vdd), cpu
+
+
+def dac_from_log(log, vdd):
+    """DAC values of each side from the meter reads in a log."""
+    count = 2 * len(DAC_SETTINGS)
+    names = [f"q{side}_{index}_{kind}" for side in DAC_SIDES for index in range(count)
+             for kind in ("before", "early", "after")]
+    value = logged(log, names)
+    return {side: dac_capacitances(edge_charges(value, side, count), vdd) for side in DAC_SIDES}
+
+
+def differential(sides):
+    """Each DAC value as the differential mode sees it, the mean of the sides."""
+    return {name: sum(side[name] for side in sides.values()) / len(sides) for name in sides[DAC_SIDES[0]]}
 
 
 # ----------------------------------------------------------------------------
@@ -475,9 +597,10 @@ def header_temperature(header):
     return float(found[0])
 
 
-def measure(folder, header, netlist, vdd, cpu=None):
+def measure(folder, header, netlist, vdd, cpu=None, details=None):
     """Every model parameter at this corner, in SI units. cpu, if given,
-    receives each deck's CPU seconds."""
+    receives each deck's CPU seconds, and details the DAC values of each
+    side and the standalone unit cells."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     temp = header_temperature(header)
@@ -488,13 +611,20 @@ def measure(folder, header, netlist, vdd, cpu=None):
     after = os.times()
     times["capacitances"] = (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
+    sides, times["model_dac"] = measure_dac(folder, header, netlist, vdd)
+    dac_values = differential(sides)
+    if details is not None:
+        details.update({f"{name}_{side}": value for side, values in sides.items() for name, value in values.items()})
+        details.update({"cell_cu": cu, "cell_ch": ch})
+
     int1, times["model_int1"] = measure_int1(folder, header, netlist, vdd)
     int2, times["model_int2"] = measure_int2(folder, header, netlist, vdd)
     noise, times["model_noise"] = measure_noise(folder, header, netlist, vdd, temp)
 
     cp = (cp1 + cp2) / 2
-    return {"vdd": vdd, "cu": cu, "ch": ch, "cp": cp,
+    dac = converter.Dac.from_values(dac_values)
+    return {"vdd": vdd, **dac_values, "cp": cp,
             "cint": int1["cint"], "k2": int2["k2"], "a1": int2["a1"], "a2": int2["a2"],
             "gain1": int1["gain1"], "settle1": int1["settle1"], "q_offset": int2["q_offset"],
-            "noise_q": noise["noise_q"], "ktc_q": ktc_charge(ktc_capacitance(cu, ch, cp), temp),
+            "noise_q": noise["noise_q"], "ktc_q": ktc_charge(ktc_capacitance(dac, cp), temp),
             "ota_offset": int1["ota_offset"]}

@@ -70,7 +70,9 @@ def main():
         run_parallel([(name, run) for name, _cx, _code, run in jobs])
         values = parameters.result()
     behaviour = model.Model(model.compile_model(folder / "model"), folder / "model", values)
-    model_means = model.dc_means(behaviour, [run for run in RUNS if run[0] in chosen], cu, ch, cp, SAMPLES)
+    codes = {name: code for name, _cx, code, _run in jobs}
+    model_means = model.dc_means(behaviour, [(name, cs, codes[name]) for name, cs, _target in RUNS if name in codes],
+                                 cp, SAMPLES)
 
     worst = 0.0
     delta = 0.0
@@ -87,9 +89,7 @@ def main():
         print(f"ideal_{name} = {ideal:.4f}")
         worst = max(worst, abs(measured - ideal))
         first_bit_errors += int(bits[0] != FIRST_BIT)
-        model_code, model_mean, _ideal = model_means[name]
-        if model_code != code:
-            raise SystemExit(f"modulator: the model took code {model_code} for {name}, the circuit {code}")
+        _code, model_mean, _ideal = model_means[name]
         print(f"model_mean_{name} = {model_mean:.4f}")
         delta = max(delta, abs(model_mean - measured))
     print(f"first_bit_errors = {first_bit_errors}")

@@ -23,8 +23,8 @@ SOURCES = [
     ROOT / "model" / "model_tb.sv",
 ]
 
-PARAMETERS = ("vdd", "cu", "ch", "cp", "cint", "k2", "a1", "a2", "gain1", "settle1",
-              "q_offset", "noise_q", "ktc_q", "ota_offset")
+PARAMETERS = ("vdd", "c0_high", "c0_low", "cfb", "cbit0", "cbit1", "cbit2", "cbit3", "cbit4", "cp",
+              "cint", "k2", "a1", "a2", "gain1", "settle1", "q_offset", "noise_q", "ktc_q", "ota_offset")
 
 CONVERSION = 1000
 MISMATCH = 1.01
@@ -97,8 +97,12 @@ def read_parameters(path):
     return values
 
 
+def dac(values):
+    return converter.Dac.from_values(values)
+
+
 def feedback(values):
-    return converter.feedback_capacitance(values["cu"], values["ch"])
+    return values["cfb"]
 
 
 def electrode_for(cx_input, cp):
@@ -251,8 +255,8 @@ def results(values, bits):
 
 def charge_gain(values, cx_input, code):
     """int1's delivered fraction of a sample's charge (finite gain and settling)."""
-    cu, ch = values["cu"], values["ch"]
-    island = 2 * (cx_input - values["cp"] / 2) + values["cp"] + (17 + code) * cu + 3 * ch
+    network = dac(values)
+    island = 2 * (cx_input - values["cp"] / 2) + values["cp"] + network.c0_high + 2 * network.cfb + network.switched(code)
     ratio = island / values["cint"]
     return (1 - values["settle1"]) / (1 + (1 + ratio) / values["gain1"])
 
@@ -275,7 +279,7 @@ def corrected_results(values, record, cx_input, code):
 
 
 def centre_input(values, residual=0.0, code=SWEEP_CODE):
-    return converter.trim_capacitance(code, values["cu"], values["ch"]) + residual
+    return dac(values).trim(code) + residual
 
 
 # ----------------------------------------------------------------------------
@@ -285,11 +289,11 @@ def centre_input(values, residual=0.0, code=SWEEP_CODE):
 def noise(model, count=NOISE_CONVERSIONS, seed=NOISE_SEED):
     """rms of the results at a fixed input with noise on, in aF, and the
     mean result against the input residual."""
-    cu, ch, cp = model.values["cu"], model.values["ch"], model.values["cp"]
+    network, cp = dac(model.values), model.values["cp"]
     cs1 = ELECTRODE
     cx_input = converter.input_capacitance(cs1, MISMATCH * cs1, cp)
-    code = converter.nearest_code(cx_input, 0.0, cu, ch)
-    residual = cx_input - converter.trim_capacitance(code, cu, ch)
+    code = network.nearest_code(cx_input, 0.0)
+    residual = cx_input - network.trim(code)
     record = model.run(pair(cs1, noise=True, seed=seed), count * CONVERSION, trim=code, label="noise")
     values = results(model.values, record.bits)
     return {"noise_af": float(np.std(values, ddof=1) * 1e18),
@@ -301,10 +305,9 @@ def rejection(model, phases=REJECTION_PHASES, frequency=INTERFERER_HZ):
     """Worst interferer error over phases, noise off, as
     20 log10(Cip Vi / (VDD dCx)); from the residue-corrected results and,
     for comparison, from the plain CoI2 results."""
-    cu, ch, cp = model.values["cu"], model.values["ch"], model.values["cp"]
     cs1 = ELECTRODE
-    cx_input = converter.input_capacitance(cs1, MISMATCH * cs1, cp)
-    code = converter.nearest_code(cx_input, 0.0, cu, ch)
+    cx_input = converter.input_capacitance(cs1, MISMATCH * cs1, model.values["cp"])
+    code = dac(model.values).nearest_code(cx_input, 0.0)
     quiet = pair(cs1)
     reference = model.run(quiet, CONVERSION, trim=code, states=True, label="rejection")
     base = corrected_results(model.values, reference, cx_input, code)[0]
@@ -344,13 +347,15 @@ def search(model, cx_input, label="trim"):
 
 
 def trim_yield(model, draws=TRIM_DRAWS, seed=TRIM_SEED):
-    cu, ch, cp = model.values["cu"], model.values["ch"], model.values["cp"]
+    """Share of baselines whose searched code leaves at most TRIM_LIMIT,
+    with the search cell back in as in conversion."""
+    network, cp = dac(model.values), model.values["cp"]
     generator = np.random.default_rng(seed)
     residuals = []
     for baseline in generator.uniform(0.0, BASELINE_SPAN, draws):
         cx_input = BASELINE_MIN + baseline + cp / 2
         code = search(model, cx_input)
-        residuals.append(cx_input - converter.trim_capacitance(code, cu, ch))
+        residuals.append(cx_input - network.trim(code))
     residuals = np.array(residuals)
     return {"trim_yield_pct": float(100 * np.mean(np.abs(residuals) <= TRIM_LIMIT)),
             "trim_worst_residual_ff": float(np.max(np.abs(residuals)) * 1e15),
@@ -358,12 +363,14 @@ def trim_yield(model, draws=TRIM_DRAWS, seed=TRIM_SEED):
 
 
 def trim_directed(model, codes=(4, 15, 27)):
-    """Cx' = Ct(n) + 0.3 Cu must give n and Ct(n) + 0.7 Cu must give n + 1."""
-    cu, ch = model.values["cu"], model.values["ch"]
+    """Cx' = Ct(n) + 0.3 step must give n and Ct(n) + 0.7 step must give
+    n + 1, where the step runs from Ct(n) to Ct(n + 1)."""
+    network = dac(model.values)
     cases = []
     for code in codes:
+        step = network.trim(code + 1) - network.trim(code)
         for fraction, expected in ((0.3, code), (0.7, code + 1)):
-            found = search(model, converter.trim_capacitance(code, cu, ch) + fraction * cu, label="trim_directed")
+            found = search(model, network.trim(code) + fraction * step, label="trim_directed")
             cases.append((code, fraction, expected, found))
     return cases
 
@@ -372,7 +379,7 @@ def offset_shift(model, offset=OFFSET_TEST, inputs=OFFSET_INPUTS):
     """Result moved by an OTA1 offset, noise off, worst over a few inputs, in
     aF; residue-corrected and plain."""
     shifted = model.variant(f"{model.name}_offset", ota_offset=offset)
-    cu, ch, cp = model.values["cu"], model.values["ch"], model.values["cp"]
+    cp = model.values["cp"]
     worst, worst_plain = 0.0, 0.0
     for residual in np.linspace(-0.6e-12, 0.6e-12, inputs):
         cx_input = centre_input(model.values, residual)
@@ -403,15 +410,16 @@ def integrator_sweep(model, residuals=SWEEP):
     return rows
 
 
-def dc_means(model, runs, cu, ch, cp, samples=MODULATOR_SAMPLES):
+def dc_means(model, runs, cp, samples=MODULATOR_SAMPLES):
     """200-sample means of the modulator bench's inputs: runs are (name,
-    electrode, residual target) with E2 = 1.01 E1 and the bench's code."""
+    electrode, code) with E2 = 1.01 E1. Each comes with its ideal mean
+    from the model's own DAC."""
+    network = dac(model.values)
     means = {}
-    for name, cs, target in runs:
+    for name, cs, code in runs:
         cx_input = converter.input_capacitance(cs, MISMATCH * cs, cp)
-        code = converter.nearest_code(cx_input, target, cu, ch)
         record = model.run(pair(cs), samples, trim=code, label="modulator")
-        means[name] = (code, bitstream.mean(record.bits), converter.ideal_mean(cx_input, code, cu, ch))
+        means[name] = (code, bitstream.mean(record.bits), network.ideal_mean(cx_input, code))
     return means
 
 
@@ -422,7 +430,7 @@ def ideal_error(model, residuals=(-0.9e-12, 0.0, 0.9e-12)):
         cx_input = centre_input(model.values, residual)
         record = model.run(pair(electrode_for(cx_input, model.values["cp"])), CONVERSION, trim=SWEEP_CODE,
                            label="ideal")
-        ideal = converter.ideal_mean(cx_input, SWEEP_CODE, model.values["cu"], model.values["ch"])
+        ideal = dac(model.values).ideal_mean(cx_input, SWEEP_CODE)
         rows.append((residual, bitstream.mean(record.bits), ideal))
     return rows
 
@@ -456,7 +464,7 @@ def bench(parameter_file, folder):
         print(f"{name} = {value:.4f}")
     misses = 0
     for code, fraction, expected, found in trim_directed(model):
-        print(f"trim Ct({code}) + {fraction} Cu: expected {expected}, found {found}")
+        print(f"trim Ct({code}) + {fraction} step: expected {expected}, found {found}")
         misses += found != expected
     print(f"trim_directed_misses = {misses}")
 
@@ -501,7 +509,7 @@ def main(arguments):
         print(f"sweep {residual * 1e12:+.1f}p mean {mean:.4f} int1 {peak1:.4f} V int2 {peak2:.4f} V")
     if arguments[0] == "all":
         for code, fraction, expected, found in trim_directed(model):
-            print(f"trim Ct({code}) + {fraction} Cu: expected {expected}, found {found}")
+            print(f"trim Ct({code}) + {fraction} step: expected {expected}, found {found}")
         for name, value in trim_yield(model).items():
             print(f"{name} = {value:.2f}")
     for label, seconds in model.cpu.items():

@@ -20,15 +20,21 @@ At the end of phase 2 summing node a receives
     q = (1 - settle1) · [ s·((Cx' − Ct)·VDD ± Cfb·VDD) + q_i + Ci·Vos/2 + q_n ]
 
 where s is the chopper state (+1 while xa is high), the feedback sign is
-minus when bs is high, Cx' = Cs1·Cs2/(Cs1 + Cs2) + Cp/2 and
-Ct = C0 + Cfb + n·Cu with C0 = Cu + Ch while th is high and Cu while it is
-low, and Cfb = 8·Cu + Ch. The interferer charge is
+minus when bs is high and Cx' = Cs1·Cs2/(Cs1 + Cs2) + Cp/2. The trim
+capacitance is
+
+    Ct = C0 + Cfb + n·Cu,   n·Cu = Σ n_k·Cbit_k,   C0 = C0h (th high) or C0l (th low)
+
+where n_k are the bits of the trim code. C0h, C0l, Cbit_k and Cfb are the
+charges that the front end's own controls move on its top plates, over VDD,
+so the search cell is exactly what th switches and a trim bit is what its
+control delivers. The interferer charge is
 
     q_i = (Cs1 − Cs2) / (2·(Cs1 + Cs2 + Cip)) · Cip · (Vi(t2) − Vi(t1))
 
 with t1 at the end of phase 1, when the excitation switches release the
-electrodes, and t2 at the end of phase 2. Ci = 2·Cx + Cp + (17 + n)·Cu +
-(2 + th)·Ch is the capacitance that one summing node charges, which sets the
+electrodes, and t2 at the end of phase 2. Ci = 2·Cx + Cp + C0 + n·Cu +
+2·Cfb is the capacitance that one summing node charges, which sets the
 charge that the OTA1 offset Vos draws and int1's feedback factor. q_n is
 white, with independent normal parts noise_q and ktc_q.
 
@@ -59,8 +65,10 @@ listed in the following table.
 Name          Unit    Meaning
 ============  ======  ======================================================
 vdd           V       Supply
-cu            F       Trim unit cell
-ch            F       Half cell (Cu/2 search cell and feedback plate)
+c0_high       F       C0h, fixed trim capacitor with the search cell in (th high)
+c0_low        F       C0l, fixed trim capacitor with the search cell out (th low)
+cfb           F       Cfb, half of the feedback plate
+cbit0 … 4     F       Cbit_k, capacitance that trim bit k adds
 cp            F       Grounded capacitance of one electrode node
 cint          F       Cint_a and Cint_b, each
 k2                    int2 gain C2s/C2i
@@ -75,9 +83,32 @@ ota_offset    V       OTA1 differential input offset
 
 Charges are differential charges per side, on the same footing as
 (Cx' − Ct)·VDD, so a charge noise q_n is σ = q_n/VDD of input capacitance
-per sample. tests/cases/model_typical.txt holds typical values from the
-netlists and the noise budget of the architecture (Section 5), with zero
-offsets.
+per sample. A DAC value may be zero or negative where a cell is miswired,
+and only Cfb must be positive. tests/cases/model_typical.txt holds typical
+values from the unit counts of the netlist (Cu = 0.235 pF), the noise budget
+of the architecture (Section 5) and zero offsets.
+
+The model bench measures the DAC values on the front end alone at each
+corner. Phase 2 is held, the island is open, and each side's summing node is
+held at VDD/3 by a source through 100 Ω. For each setting of th and the trim
+bits, made with the plates down, pa and pb rise and fall once through the
+front end's drivers, and fa and fb then do the same. A meter on each summing
+node reads the charge, and half the difference of rise and fall, over VDD,
+is the capacitance, with any steady leakage taken out. The settings are
+listed below.
+
+=============  ==========================  ====================
+Setting        Static controls             Gives
+=============  ==========================  ====================
+1              all low                     C0l
+2              th                          C0h
+3 to 7         th and t_k                  C0h + Cbit_k
+8              all low, fa and fb move     2·Cfb
+=============  ==========================  ====================
+
+Each edge must settle to 1 fC in its last 50 ns, and each fall must return
+its rise within 2 %. The model takes the mean of the two sides, and the
+bench prints each side. The run costs about 6 CPU-seconds.
 
 3. Testbench
 ============
@@ -111,7 +142,8 @@ integrators its charge.
 ==========
 
 cdc/model.py runs the testbench and decimates each conversion with CoI2.
-A result is Cr = (CoI2 mean − 1/2)·2·Cfb. The interferer and offset errors
+A result is Cr = (CoI2 mean − 1/2)·2·Cfb. The trim figures take the
+residual against Ct with th high, from the same DAC values as the model. The interferer and offset errors
 lie far below one CoI2 step (about 8 aF), which a single noise-free
 conversion cannot show, so those two figures also add the residue of the
 last sample, Cint·(y1a + y2a/k2)/(ΣwVDD), to the result. The figures at the
@@ -140,6 +172,7 @@ the interferer across phase 2 and the gap before it is integrated, about
 5. Limits
 =========
 
+The DAC values are settled charges, and their settling is part of settle1.
 The model has no slewing (settle1 scales every charge alike), no int2 gain
 error beyond k2, no quantizer noise or hysteresis, no common mode and no
 leakage. The interferer charge that arrives while the island floats is

@@ -20,27 +20,25 @@ module cdc_model (
     output logic b
 );
 
-  // --------------------------------------------------------------------------
-  // Capacitor network in units
-  // --------------------------------------------------------------------------
-
-  // Per side, as in the front end: C0 + Cfb = 9 Cu + 2 Ch with one Ch being
-  // the search cell, Cfb = 8 Cu + Ch, and the feedback plate 2 Cfb.
-  localparam int OFFSET_UNITS    = 9;
-  localparam int FEEDBACK_UNITS  = 8;
-  localparam int FEEDBACK_HALVES = 1;
-
   localparam real PI = 3.14159265358979;
 
   // --------------------------------------------------------------------------
   // Block parameters
   // --------------------------------------------------------------------------
 
-  localparam int PARAMETER_COUNT = 14;
+  localparam int PARAMETER_COUNT = 20;
 
+  // The DAC values are the charge that a control moves on one side's tops,
+  // over VDD, so a miswired cell may read zero or negative.
   real vdd;           // V
-  real cu;            // F, trim unit
-  real ch;            // F, half unit
+  real c0_high;       // F, C0 with th high, search cell in
+  real c0_low;        // F, C0 with th low
+  real cfb;           // F, half the feedback plate
+  real cbit0;         // F, trim bit 0
+  real cbit1;         // F, trim bit 1
+  real cbit2;         // F, trim bit 2
+  real cbit3;         // F, trim bit 3
+  real cbit4;         // F, trim bit 4
   real cp;            // F, grounded capacitance of one electrode node
   real cint;          // F, Cint_a and Cint_b each
   real k2;            // int2 gain, C2s / C2i
@@ -60,19 +58,25 @@ module cdc_model (
     int index;
     index = -1;
     if (name == "vdd")        begin index = 0;  vdd        = value; end
-    if (name == "cu")         begin index = 1;  cu         = value; end
-    if (name == "ch")         begin index = 2;  ch         = value; end
-    if (name == "cp")         begin index = 3;  cp         = value; end
-    if (name == "cint")       begin index = 4;  cint       = value; end
-    if (name == "k2")         begin index = 5;  k2         = value; end
-    if (name == "a1")         begin index = 6;  a1         = value; end
-    if (name == "a2")         begin index = 7;  a2         = value; end
-    if (name == "gain1")      begin index = 8;  gain1      = value; end
-    if (name == "settle1")    begin index = 9;  settle1    = value; end
-    if (name == "q_offset")   begin index = 10; q_offset   = value; end
-    if (name == "noise_q")    begin index = 11; noise_q    = value; end
-    if (name == "ktc_q")      begin index = 12; ktc_q      = value; end
-    if (name == "ota_offset") begin index = 13; ota_offset = value; end
+    if (name == "c0_high")    begin index = 1;  c0_high    = value; end
+    if (name == "c0_low")     begin index = 2;  c0_low     = value; end
+    if (name == "cfb")        begin index = 3;  cfb        = value; end
+    if (name == "cbit0")      begin index = 4;  cbit0      = value; end
+    if (name == "cbit1")      begin index = 5;  cbit1      = value; end
+    if (name == "cbit2")      begin index = 6;  cbit2      = value; end
+    if (name == "cbit3")      begin index = 7;  cbit3      = value; end
+    if (name == "cbit4")      begin index = 8;  cbit4      = value; end
+    if (name == "cp")         begin index = 9;  cp         = value; end
+    if (name == "cint")       begin index = 10; cint       = value; end
+    if (name == "k2")         begin index = 11; k2         = value; end
+    if (name == "a1")         begin index = 12; a1         = value; end
+    if (name == "a2")         begin index = 13; a2         = value; end
+    if (name == "gain1")      begin index = 14; gain1      = value; end
+    if (name == "settle1")    begin index = 15; settle1    = value; end
+    if (name == "q_offset")   begin index = 16; q_offset   = value; end
+    if (name == "noise_q")    begin index = 17; noise_q    = value; end
+    if (name == "ktc_q")      begin index = 18; ktc_q      = value; end
+    if (name == "ota_offset") begin index = 19; ota_offset = value; end
     if (index < 0) $fatal(1, "cdc_model: line %0d names no parameter (%s)", line_number, name);
     if (seen[index]) $fatal(1, "cdc_model: parameter %s is given twice", name);
     seen[index] = 1'b1;
@@ -106,7 +110,7 @@ module cdc_model (
                            file, PARAMETER_COUNT - $countones(seen), PARAMETER_COUNT, seen);
 
     // values that would make the equations meaningless
-    if (vdd <= 0 || cu <= 0 || ch <= 0 || cp < 0 || cint <= 0 || k2 <= 0 || a1 <= 0 || a2 <= 0 ||
+    if (vdd <= 0 || cfb <= 0 || cp < 0 || cint <= 0 || k2 <= 0 || a1 <= 0 || a2 <= 0 ||
         gain1 <= 1 || settle1 < 0 || settle1 >= 1 || noise_q < 0 || ktc_q < 0)
       $fatal(1, "cdc_model: a parameter in %s is out of its range", file);
   endtask
@@ -168,20 +172,27 @@ module cdc_model (
     cx_input = cs1 * cs2 / (cs1 + cs2) + cp / 2.0;
   endfunction
 
-  // Ct = C0 + Cfb + n Cu, with the Cu/2 search cell in C0 while th is high
-  function automatic real ct();
-    ct = (OFFSET_UNITS + code) * cu + (th ? 2.0 : 1.0) * ch;
+  // C0 holds the search cell while th is high
+  function automatic real c0();
+    c0 = th ? c0_high : c0_low;
   endfunction
 
-  function automatic real cfb();
-    cfb = FEEDBACK_UNITS * cu + FEEDBACK_HALVES * ch;
+  // trim bits that are set
+  function automatic real switched();
+    switched = (code[0] ? cbit0 : 0.0) + (code[1] ? cbit1 : 0.0) + (code[2] ? cbit2 : 0.0) +
+               (code[3] ? cbit3 : 0.0) + (code[4] ? cbit4 : 0.0);
+  endfunction
+
+  // Ct = C0 + Cfb + n Cu, with n Cu as the set bits deliver it
+  function automatic real ct();
+    ct = c0() + cfb + switched();
   endfunction
 
   // Capacitance that one summing node charges per sample for a differential
-  // voltage: the electrode pair in series, seen from both ends, the pad and
-  // every DAC plate of its side.
+  // voltage: the electrode pair in series, seen from both ends, the pad,
+  // C0, the set trim bits and the 2 Cfb feedback plate.
   function automatic real c_island();
-    c_island = 2.0 * cs1 * cs2 / (cs1 + cs2) + cp + (2 * FEEDBACK_UNITS + 1 + code) * cu + (2.0 + th) * ch;
+    c_island = 2.0 * cs1 * cs2 / (cs1 + cs2) + cp + c0() + switched() + 2.0 * cfb;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -264,7 +275,7 @@ module cdc_model (
 
     // charges into summing node a
     q_signal        = (cx_input() - ct()) * vdd;
-    q_feedback      = (bs ? -1.0 : 1.0) * cfb() * vdd;
+    q_feedback      = (bs ? -1.0 : 1.0) * cfb * vdd;
     q_interferer    = (cs1 - cs2) / (2.0 * (cs1 + cs2 + cip)) * cip * (interferer($realtime) - vi_released);
     q_offset_charge = c_island() * ota_offset / 2.0;
     q_noise         = 0.0;

@@ -46,6 +46,27 @@ def test_nearest_code_and_its_clipping():
     assert converter.nearest_code(20e-12, 0.0, CU, CH) == 31
 
 
+def test_dac_from_units_matches_the_unit_counts():
+    dac = converter.Dac.from_units(CU, CH)
+    for code in (0, 1, 12, 31):
+        assert dac.trim(code) == pytest.approx(converter.trim_capacitance(code, CU, CH))
+    assert dac.cfb == pytest.approx(converter.feedback_capacitance(CU, CH))
+    assert dac.trim(12, th=False) == pytest.approx(dac.trim(12) - CH)
+    assert dac.unit() == pytest.approx(CU)
+    assert dac.top_plates() == pytest.approx(48 * CU + 3 * CH)
+
+
+def test_dac_with_a_miswired_bit():
+    # the search cell on bit 0 instead of th
+    dac = converter.Dac(CU, CU, 8 * CU + CH, (CU + CH, 2 * CU, 4 * CU, 8 * CU, 16 * CU))
+    assert dac.trim(1) - dac.trim(0) == pytest.approx(1.5 * CU)
+    assert dac.trim(2) - dac.trim(1) == pytest.approx(0.5 * CU)
+    assert dac.trim(5, th=False) == dac.trim(5)
+    assert dac.nearest_code(dac.trim(6) + 0.4 * CU, 0.0) == 6
+    assert dac.nearest_code(dac.trim(6) + 1.0 * CU, 0.0) == 7
+    assert dac.ideal_mean(dac.trim(9) + dac.cfb / 2, 9) == pytest.approx(0.75)
+
+
 @pytest.mark.parametrize("code", [-1, 32, 2.5])
 def test_trim_refuses_a_code_off_the_dac(code):
     with pytest.raises(converter.ConverterError):

@@ -49,7 +49,7 @@ def expected_noise_af(values, charge_rms):
 @pytest.mark.parametrize("residual", [-0.7e-12, 0.0, 0.45e-12])
 def test_dc_mean_matches_the_transfer_function(typical, residual):
     cx_input, record = dc_run(typical, residual, states=False)
-    ideal = converter.ideal_mean(cx_input, CODE, typical.values["cu"], typical.values["ch"])
+    ideal = cdc_model.dac(typical.values).ideal_mean(cx_input, CODE)
     assert record.bits.mean() == pytest.approx(ideal, abs=1.5e-3)
     assert cdc_model.results(typical.values, record.bits)[0] == pytest.approx(residual, abs=30e-18)
 
@@ -148,7 +148,7 @@ def test_model_stops_on_a_bad_parameter_file(binary, tmp_path, name):
 
 def test_model_stops_on_an_unknown_or_repeated_parameter(binary, tmp_path):
     text = TYPICAL.read_text()
-    for extra in ("kt 1.0\n", "cu 2.35e-13\n"):
+    for extra in ("kt 1.0\n", "cu 2.35e-13\n", "cbit3 1.88e-12\n"):
         bad = tmp_path / "bad.txt"
         bad.write_text(text + extra)
         result = vvp(binary, tmp_path, bad)
@@ -189,9 +189,42 @@ def test_decibels_take_the_worst_phase():
 
 @pytest.mark.parametrize("fraction, step", [(0.3, 0), (0.7, 1)])
 def test_search_ends_on_the_nearest_code(typical, fraction, step):
-    cu, ch = typical.values["cu"], typical.values["ch"]
-    found = cdc_model.search(typical, converter.trim_capacitance(15, cu, ch) + fraction * cu)
+    dac = cdc_model.dac(typical.values)
+    found = cdc_model.search(typical, dac.trim(15) + fraction * dac.unit())
     assert found == 15 + step
+
+
+def test_search_runs_on_c0_low(typical):
+    # with a search cell that th does not switch, the search truncates
+    values = typical.values
+    stuck = typical.variant("stuck", c0_low=values["c0_high"])
+    dac = cdc_model.dac(values)
+    assert cdc_model.search(stuck, dac.trim(15) + 0.7 * dac.unit()) == 15
+
+
+# ----------------------------------------------------------------------------
+# Measured DAC
+# ----------------------------------------------------------------------------
+
+def test_a_heavier_trim_bit_moves_only_the_codes_that_use_it(typical):
+    heavy = typical.variant("heavy", cbit0=typical.values["cbit0"] + 0.2e-12)
+    cfb = typical.values["cfb"]
+    for code, moved in ((13, True), (12, False)):
+        cx_input = cdc_model.centre_input(typical.values, 0.0, code)
+        stimulus = cdc_model.pair(cdc_model.electrode_for(cx_input, typical.values["cp"]))
+        means = [model.run(stimulus, cdc_model.CONVERSION, trim=code).bits.mean() for model in (typical, heavy)]
+        assert means[1] - means[0] == pytest.approx(-0.2e-12 / (2 * cfb) if moved else 0.0, abs=3e-3)
+
+
+def test_feedback_sets_the_full_scale(typical):
+    wide = typical.variant("wide", cfb=2 * typical.values["cfb"])
+    cx_input = cdc_model.centre_input(typical.values, 0.5e-12, CODE)
+    stimulus = cdc_model.pair(cdc_model.electrode_for(cx_input, typical.values["cp"]))
+    means = [model.run(stimulus, cdc_model.CONVERSION, trim=CODE).bits.mean() for model in (typical, wide)]
+    # doubling Cfb adds Cfb to Ct as well, so the residual falls by Cfb
+    expected = [0.5 + 0.5e-12 / (2 * typical.values["cfb"]),
+                0.5 + (0.5e-12 - typical.values["cfb"]) / (4 * typical.values["cfb"])]
+    assert means == pytest.approx(expected, abs=3e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -199,10 +232,13 @@ def test_search_ends_on_the_nearest_code(typical, fraction, step):
 # ----------------------------------------------------------------------------
 
 def test_bench_inputs_give_their_ideal_means(typical):
-    runs = [("4p", 4e-12, -0.9e-12), ("8p", 8e-12, 0.0), ("16p", 16e-12, 0.9e-12)]
+    targets = [("4p", 4e-12, -0.9e-12), ("8p", 8e-12, 0.0), ("16p", 16e-12, 0.9e-12)]
     values = typical.values
-    means = cdc_model.dc_means(typical, runs, values["cu"], values["ch"], values["cp"])
-    assert [means[name][0] for name, _cs, _target in runs] == [5, 9, 23]
+    dac = cdc_model.dac(values)
+    runs = [(name, cs, dac.nearest_code(converter.input_capacitance(cs, cdc_model.MISMATCH * cs, values["cp"]), target))
+            for name, cs, target in targets]
+    assert [code for _name, _cs, code in runs] == [5, 9, 23]
+    means = cdc_model.dc_means(typical, runs, values["cp"])
     for code, measured, ideal in means.values():
         assert measured == pytest.approx(ideal, abs=0.01)
     assert means["4p"][1] < means["8p"][1] < means["16p"][1]

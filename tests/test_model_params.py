@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import model_params as mp
-from cdc import gain, records
+from cdc import converter, gain, records
 
 CASES = Path(__file__).parent / "cases"
 ISLAND = 30e-12
@@ -206,8 +206,96 @@ def test_ktc_charge_known_answer():
 
 
 def test_ktc_capacitance_counts_every_top_plate():
-    assert mp.ktc_capacitance(0.235e-12, 0.116e-12, 1.07e-12) == pytest.approx(
+    dac = converter.Dac.from_units(0.235e-12, 0.116e-12)
+    assert mp.ktc_capacitance(dac, 1.07e-12) == pytest.approx(
         16e-12 + 1.07e-12 + 48 * 0.235e-12 + 3 * 0.116e-12, rel=1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Front-end DACs
+# ----------------------------------------------------------------------------
+
+CU = 0.235e-12
+
+
+def test_dac_log_known_answer():
+    sides = mp.dac_from_log(CASES / "dac_ideal.txt", 1.8)
+    assert sides["a"]["c0_low"] == pytest.approx(CU, rel=1e-6)
+    assert sides["a"]["c0_high"] == pytest.approx(1.5 * CU, rel=1e-6)
+    assert sides["a"]["cfb"] == pytest.approx(8.5 * CU, rel=1e-6)
+    assert [sides["a"][f"cbit{bit}"] for bit in range(5)] == pytest.approx([CU * 2 ** bit for bit in range(5)], rel=1e-6)
+    # side b of the case carries a 7-unit bit 3 and a 16-unit feedback plate
+    assert sides["b"]["cbit3"] == pytest.approx(7 * CU, rel=1e-6)
+    assert sides["b"]["cfb"] == pytest.approx(8 * CU, rel=1e-6)
+    assert mp.differential(sides)["cfb"] == pytest.approx(8.25 * CU, rel=1e-6)
+
+
+def test_dac_log_missing_a_read_fails():
+    with pytest.raises(records.RecordError):
+        mp.dac_from_log(CASES / "dac_garbled.txt", 1.8)
+
+
+def edges(moved, leak=0.0):
+    """Rise and fall charges of every setting, in coulombs."""
+    charges = []
+    for name, _plate, _static in mp.DAC_SETTINGS:
+        charges += [moved[name] * 1.8 + leak, -moved[name] * 1.8 + leak]
+    return charges
+
+
+MOVED = {"c0_low": CU, "c0_high": 1.5 * CU, "feedback": 17 * CU,
+         **{f"cbit{bit}": 1.5 * CU + CU * 2 ** bit for bit in range(5)}}
+
+
+def test_dac_capacitances_take_out_leakage_and_halve_the_plate():
+    values = mp.dac_capacitances(edges(MOVED, leak=5e-16), 1.8)
+    assert values["cfb"] == pytest.approx(8.5 * CU, rel=1e-9)
+    assert values["cbit4"] == pytest.approx(16 * CU, rel=1e-9)
+    assert values["c0_high"] - values["c0_low"] == pytest.approx(0.5 * CU, rel=1e-9)
+
+
+def test_dac_capacitances_keep_the_sign_of_a_bit_that_moves_backwards():
+    values = mp.dac_capacitances(edges({**MOVED, "cbit2": 1.5 * CU - 4 * CU}), 1.8)
+    assert values["cbit2"] == pytest.approx(-4 * CU, rel=1e-9)
+
+
+def test_dac_capacitances_read_a_dead_search_cell_as_zero():
+    values = mp.dac_capacitances(edges({**MOVED, "c0_high": CU, "cbit0": 2.5 * CU}), 1.8)
+    assert values["c0_high"] == pytest.approx(values["c0_low"])
+    assert values["cbit0"] == pytest.approx(1.5 * CU)
+
+
+@pytest.mark.parametrize("change", ["short", "return", "feedback", "supply"])
+def test_dac_capacitances_reject_bad_input(change):
+    charges, vdd = edges(MOVED), 1.8
+    if change == "short":
+        charges = charges[:-1]
+    elif change == "return":
+        charges[3] *= 0.9
+    elif change == "feedback":
+        charges[-2:] = [-value for value in charges[-2:]]
+    else:
+        vdd = 0.0
+    with pytest.raises(mp.ParameterError):
+        mp.dac_capacitances(charges, vdd)
+
+
+def test_edge_charges_reject_an_edge_still_moving():
+    reads = {f"qa_0_{kind}": value for kind, value in (("before", 0.0), ("early", 0.40), ("after", 0.42))}
+    with pytest.raises(mp.ParameterError):
+        mp.edge_charges(reads, "a", 1)
+    reads["qa_0_early"] = 0.4199999
+    assert mp.edge_charges(reads, "a", 1) == pytest.approx([0.42e-12])
+
+
+def test_dac_schedule_reads_what_the_log_reader_asks_for():
+    sources, reads, end = mp.dac_schedule(1.8)
+    names = {line.split()[2] for line in reads.splitlines()}
+    count = 2 * len(mp.DAC_SETTINGS)
+    assert names == {f"q{side}_{index}_{kind}" for side in mp.DAC_SIDES for index in range(count)
+                     for kind in ("before", "early", "after")}
+    assert {line.split()[0] for line in sources.splitlines()} == {"Vp", "Vf", "Vth", "Vt0", "Vt1", "Vt2", "Vt3", "Vt4"}
+    assert end == pytest.approx((1 + 3 * len(mp.DAC_SETTINGS)) * mp.DAC_STEP)
 
 
 # ----------------------------------------------------------------------------
