@@ -247,7 +247,23 @@ fe_feedback at least 99.864 % (ff_lowvdd), tap_error at most 0.92 mV
 (sf_cold), int1_reset at most 47.1 ns, int2_stability at most 0.78 %,
 quantizer at most 1.28 ns. The tap's DC level is 7.4 mV above VDD/3 at
 sf_cold and its step overshoot up to 9.0 % with the plates off (ss_lowrc),
-which no row bounds. @CROSSED_MORE@
+which no row bounds. OTA1's open-loop bench, fed by the bias block, read a gain of at least
+85.8 dB (ff_lowvdd), a gm of at least 0.750 mS and a slew current of at
+least 35.5 uA a side (sf_cold and fs_cold). The phases bench read steps of
+at least 3.75 ns and sequences of 12.4 to 17.4 ns at ss_lowrc and ff_lowvdd
+(2026-12-20), and of at least 4.04 ns and 13.3 to 16.5 ns at sf_cold and
+fs_cold (2026-12-21).
+
+Three runs failed on the way. The phases bench at ff_lowvdd, with a 2 ns
+maximum step, stopped advancing its tick counter in the kit-cell flip-flops
+while the supply and the cells' edges ran on, so the bench now takes a
+0.2 ns step at every corner. The first OTA1 run fed the amplifier's bias
+currents and common-mode levels from ideal sources, which do not follow the
+bias block across corners, and it now takes them from the bias block. The
+phases runs at sf_cold and fs_cold passed the bench's time-out of 30 minutes
+on a loaded machine. The time-out is now 90 minutes, and both runs were
+repeated with only the converter's sign-off beside them, where each took
+about 40 minutes.
 
 1.14 Cost of the extracted int1
 -------------------------------

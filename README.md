@@ -10,59 +10,92 @@ target span is 2 pF about a trimmed baseline of 0 to 6 pF, with at most
 
 The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
 res_high_po of sky130A, with a phase generator and sequencer synthesised to
-sky130_fd_sc_hd. This release is a first complete circuit at schematic level.
-No block is drawn yet.
+sky130_fd_sc_hd. The first integrator (int1) is drawn in Magic and signed off
+extracted; the other blocks are schematics with estimated wire loads.
 
 ![Block diagram](doc/block_diagram.png)
 
 ## 1. Results
 
-The converter is not signed off. The figures below come from one whole
-`signoff run signoff/cdc.toml` on a clean clone (2026-12-20), on the
-schematic, with KLU and the logic in its mixed view (section 3). It ended
-SIGNOFF FAIL only because two rows of `signoff/pending` had nothing failing
-under them (function_tt and the noise stretch row), which have since been
-removed. Every other row that is not met, or has no figure, is listed in
-`signoff/pending` with its reason.
+The converter is not signed off: the real-number model, the trim search, the
+logic bench and flow and the datasheet are not built yet, and their rows
+stand in `signoff/pending`. The figures below come from one `.ci/run` on a clean clone of
+commit f8ca955 (2026-12-21). Benches that hold int1 simulate its extracted
+layout with wiring capacitance (int1 extracted). The other blocks are
+schematics with estimated wire loads, so signoff labels every row of the
+converter as met on the schematic. Mismatch rows give the worst of ten
+samples at ss_cold.
 
-| Row | Figure | Limit | Bench, corner | Status |
-|---|---|---|---|---|
-| power | 423.1 uW, logic core excluded | 750 uW | cdc_tt, tt | met |
-| power_stretch | 423.1 uW | 400 uW | cdc_tt, tt | stretch, missed |
-| function_tt | 0.0201 (0.540 against 0.520) | 0.03 | cdc_tt, tt | met |
-| function | 0.0237, 0.303, 0.0115 | 0.03 | modulator, tt, ss_cold, ff_hot | not met at ss_cold |
-| int1_gain | 65.6 dB, 75.9 dB, 74.4 dB | 66 dB | int1_gain, tt, ss_cold, ff_hot | not met at tt |
-| int1_gain_mismatch | 67.2 dB (worst of 10) | 66 dB | int1_gain, ss_cold | met |
-| int1_stability | 0.31 %, 0.78 %, 0.96 % | 10 % | int1_step, tt, ss_cold, ff_hot | met |
-| int2_stability | 0.04 %, 0.31 %, 0.10 % | 10 % | int2_step, tt, ss_cold, ff_hot | met |
-| quantizer | 1.28 ns | 100 ns | quantizer, ss_cold | met |
-| quantizer_mismatch | 1.34 ns (worst of 10) | 100 ns | quantizer, ss_cold | met |
-| bias_startup | 0.16 to 0.36 us | 50 us | bias_startup, tt, ss_cold, ff_hot | met |
-| bias_startup_mismatch | 0.45 us (worst of 10) | 50 us | bias_startup, ss_cold | met |
-| agreement, noise, rejection, trim | | | model | not built |
-| logic_bench, logic_reset, flow rows | | | logic bench and flow | not built |
+The locked rows are listed in the following table, with their figures at each corner.
 
-The planted fault (bias start-up device on the wrong gate line) failed
-bias_startup as intended. power_uw leaves out the logic core, whose supply
-current the phases bench prints (2.64 uA, or 4.8 uW, at tt in kit cells,
-from a single-bench run). The phase generator gives non-overlap gaps of at
-least 119.8 ns and a delayed-phase lag of at least 3.8 ns (phases, ss_cold,
-kit cells, an earlier single-bench run); sign-off does not run phases,
-because no row reads it.
+| Row | Limit | tt | ss_cold | ff_hot | Bench | int1 |
+|---|---|---|---|---|---|---|
+| power | at most 750 uW | 591.4 uW | | | cdc_tt | extracted |
+| power_stretch | at most 400 uW | 591.4 uW, missed (stretch) | | | cdc_tt | extracted |
+| function_tt | at most 0.03 | 0.0145 | | | cdc_tt | extracted |
+| function | at most 0.03 | 0.0142 | 0.0111 | 0.0155 | modulator | extracted |
+| agreement | at most 0.03 | open | open | open | modulator | model not built |
+| int1_gain (converter) | at least 66 dB | 90.19 dB | 88.37 dB | 88.49 dB | int1_gain | extracted |
+| int1_gain (int1 sign-off) | at least 66 dB | 88.89 dB | 88.16 dB | 88.45 dB | int1_gain | extracted |
+| int1_gain_mismatch | at least 66 dB | | 84.55 dB | | int1_gain | extracted |
+| quantizer | at most 100 ns | | 1.28 ns | | quantizer | |
+| quantizer_mismatch | at most 100 ns | | 1.30 ns | | quantizer | |
+| int1_stability | at most 10 % | 0.061 % | 0.0064 % | 0.093 % | int1_step | extracted |
+| int2_stability | at most 10 % | 0.299 % | 0.235 % | 0.0001 % | int2_step | |
+| bias_startup | at most 50 us | 0.78 us | 1.52 us | 0.47 us | bias_startup | |
+| bias_startup_mismatch | at most 50 us | | 1.60 us | | bias_startup | |
+| noise, noise_stretch, rejection, trim | | open | open | open | model | model not built |
+| logic_bench, logic_reset | | open | | | logic_tb | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | | open | | | logic_flow | not built |
+
+The int1 sign-off (`signoff/int1.toml`) runs the same int1_gain deck, but
+takes the kit cells that shape its clocks from their extracted views, where
+the converter's sign-off takes their schematics. The two readings differ by
+1.3 dB at tt. The int1 sign-off also passes DRC (KLayout and Magic),
+LVS (77 devices and 15 ports), extraction (6381 fF of wiring) and its planted
+layout fault, and ends SIGNOFF PASS. The converter's sign-off ends SIGNOFF
+OPEN, because every row that fails stands in `signoff/pending`.
+
+Rows of the project's own hold the figures that the review of the first
+circuit asked to keep met. They are listed in the next table.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| fe_feedback, DAC charge between b = 1 and b = 0 | at least 99.5 % | 99.998 % | 99.998 % | 99.764 % | fe_charge |
+| tap_error, VDD/3 tap at the end of every phase | at most 5 mV | 0.37 mV | 0.21 mV | 0.74 mV | fe_charge |
+| ota1_gain, open loop over +-0.42 V output | at least 72 dB | 91.36 dB | 90.83 dB | 89.85 dB | ota1_open |
+| int1_reset, largest state to 1 % | at most 184 ns | 29.0 ns | 50.5 ns | 23.7 ns | int1_reset |
+| first_bit, runs with a wrong sample-0 bit | at most 0 | 0 | 0 | 0 | modulator |
+
+The crossed corners (ss with low passives, ff at 1.62 V and 105 C, sf and
+fs cold) are run outside CI by `make crossed`, and every row that their
+benches carry was met there (doc/design_notes.rst, 1.13). Under the tight
+solver reference the modulator's mean agreed with the sign-off settings to
+four places at tt and ss_cold (1.12).
 
 ## 2. Operation
 
 The electrodes E1 and E2 are driven in anti-phase in phase 1 and joined to the
-first integrator's summing nodes in phase 2. A 5-bit trim DAC of 0.2 pF units
-above a fixed C0 cancels the baseline, and a bipolar 2 pF feedback DAC closes
-the loop. The mean of the bitstream is
+first integrator's summing nodes, which sit at VDD/3, in phase 2. A 5-bit trim
+DAC of 0.235 pF units above a fixed C0 cancels the baseline, and a feedback
+DAC of 2 Cfb per side, moved only when the decision asks for it, closes the
+loop. The mean of the bitstream is
 
-    mean(BS) = 1/2 + (Cx' - Ct) / (2 Cfb),   Ct = C0 + n Cu,   n = 0 ... 31
+    mean(BS) = 1/2 + (Cx' - Ct) / (2 Cfb),   Ct = C0 + Cfb + n Cu,   n = 0 ... 31
 
-where Cx' is the series capacitance of the electrodes plus half the pad
-capacitance of one electrode. Every 50 samples the chopper inverts the
-excitation and the DAC polarity and exchanges the two integrating capacitors,
-which moves offset, 1/f noise and electrode-pair interference out of band.
+where Cx' is the series capacitance of the electrodes plus half the grounded
+capacitance of one electrode node (pad and front end), Cfb = 2 pF and
+C0 + Cfb = 10 Cu. Every 50 samples the chopper inverts the excitation and the
+DAC polarity and exchanges the summing-node ends of the two integrating
+capacitors, which moves offset, 1/f noise and electrode-pair interference out
+of band.
+
+Between phase 1 and phase 2 the phase generator steps through a sequence,
+each step ten delay cells after the one before: the DAC top plates leave the
+VDD/3 tap, the excitation opens, each electrode is joined to its own DAC top
+plates (the island), the DAC bottom plates move, and phase 2 joins the island
+to the summing node, which then receives only the residual and feedback
+charge.
 
 The ports are listed in the following table.
 
@@ -79,10 +112,12 @@ The ports are listed in the following table.
 | TRIM[4:0] | output | Trim code in use |
 | READY | output | High while the sequencer runs |
 
-RST_N passes a two-stage synchroniser. The sequencer then runs 16 warm-up
-samples with both integrators reset in every phase 1, so that the
-common-mode loops settle, and starts the first conversion. With RST_N
-released between CLK edges, sample 0 starts 16.25 to 16.5 us later.
+RST_N passes a two-stage synchroniser. While it is low both phases are held
+low. The sequencer then runs 16 warm-up samples with both integrators reset
+in every phase 1, so that the common-mode loops settle, and starts the first
+conversion. With RST_N released between CLK edges, sample 0 starts 16.25 to
+16.5 us later. Sample 0 is reset in its phase 1, so its latch would decide on
+a reset state; the logic feeds back and reports a fixed 0 instead.
 
 A tester reads BS on the CLK edge that starts tick 3 of each sample, and
 starts a conversion at the first such edge with FRAME high.
@@ -90,28 +125,35 @@ starts a conversion at the first such edge with FRAME high.
 ## 3. Use
 
 The project needs the `signoff` command of this machine, ngspice 45, Yosys with
-the sky130_fd_sc_hd Liberty, Icarus Verilog, Python 3 with NumPy and pytest,
-and sky130A under `PDK_ROOT`. `signoff` is the project's sign-off. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failure is listed in `signoff/pending`.
+the sky130_fd_sc_hd Liberty, Icarus Verilog, Magic, Netgen, KLayout, Python 3
+with NumPy and pytest, and sky130A under `PDK_ROOT`. `signoff` is the
+project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is listed in
+`signoff/pending`.
 
 Run the converter at the typical corner and print its figures:
 
     make sim
 
-Run the unit tests and the whole sign-off, then print the open items:
+Run the unit tests and the whole sign-off of both configurations, then print
+the open items:
 
     make test
 
 `make` alone synthesises the logic to `build/logic/cdc_logic.spice` in kit
-cells and writes its mixed view, `build/logic/cdc_logic_mixed.spice`, which
-runs the RTL in Icarus through ngspice's d_cosim (ivlng) and drives every
-output through a sky130_fd_sc_hd__buf_2 on transistors. The benches that
-hold the whole modulator use the mixed view, because the kit-cell flip-flops
-need time steps of about 2 ns (doc/design_notes.rst, 1.6 and 1.9); the
-phases bench runs the kit cells with `signoff sim`, because no row reads its
-figures and sign-off leaves it out. `make diagram` redraws the
-block diagram.
+cells, writes its mixed view `build/logic/cdc_logic_mixed.spice`, which runs
+the RTL in Icarus through ngspice's d_cosim and drives every output through a
+sky130_fd_sc_hd__buf_2 on transistors, and draws int1 into
+`build/layout/int1.gds`. The whole-converter benches use the mixed view,
+because the kit-cell flip-flops need time steps of 0.2 to 2 ns
+(doc/design_notes.rst, 1.6 and 1.9). Three targets run outside CI and record
+their results in the design notes:
+
+| Target | What it runs |
+|---|---|
+| `make crossed` | each block's shortest bench at the crossed corners (ss with low passives, ff at 1.62 V and 105 C, sf and fs cold) |
+| `make solver` | one modulator input under the sign-off solver settings and a tight reference, at tt and ss_cold |
+| `make layout_png`, `make diagram` | the layout picture and the block diagram in doc/ |
 
 ## 4. Files
 
@@ -120,28 +162,53 @@ The repository is organised as follows.
 | Path | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and cdc_core, which only wires them |
+| layout/ | The Magic script that draws int1 |
 | rtl/ | Phase generator and sequencer, timed models of the kit cells it places, synthesis script, and the writers of its kit-cell netlist and mixed view |
-| benches/ | ngspice decks, and Python for the command bench and post-processing |
-| cdc/ | Measurement code: records, bitstream mean, CoI2 weights, supply power, integrator gain |
+| benches/ | ngspice decks, and Python for the command benches and post-processing |
+| cdc/ | Measurement code: records, bitstream mean, CoI2 weights, supply power, integrator gain, transfer function |
+| scripts/ | Block diagram, layout picture, crossed corners, solver check |
 | tests/ | pytest tests, Icarus bench, synthetic records in tests/cases/, planted faults |
-| signoff/ | Sign-off configuration, the locked limits and the open items |
-| doc/ | Review table, design notes, block diagram |
+| signoff/ | Sign-off configurations, the locked limits and the open items |
+| doc/ | Review table, design notes, block diagram, layout picture |
 
-## 5. Bench times
+## 5. Layout
 
-Each bench's wall time in the sign-off run of section 1, with eight jobs on
-eight cores and each modulator job running three ngspice processes, is
-listed below.
+int1 is drawn by `layout/int1.tcl` from the kit's Magic device generators in
+two transistor rows with a routing channel between them, beside a ring of
+Cint units. The input pair is common-centroid (ABBA), and Cint_a and Cint_b
+are interdigitated in four columns of two units ringed by 16 dummy units.
+The drawn block measures 143,955 um2 (int1 sign-off, `int1.area_um2`).
 
-| Bench | Corners | Wall time |
-|---|---|---|
-| cdc_tt | tt | 54 min |
-| modulator (three runs in parallel) | each corner | 43 to 44 min |
-| int1_gain | each corner, 10 samples at ss_cold | about 11 min each |
-| int1_step | each corner | about 9 min |
-| quantizer | ss_cold, 10 samples | under 10 min each |
-| int2_step, bias_startup | each corner | under 2 min |
+![int1 layout](doc/int1_layout.png)
 
-The whole `signoff run` took 55 minutes and `.ci/run` about 57, against the
-30 minutes that CI aims at. cdc_tt and the nine modulator runs set the
-length.
+## 6. Bench Times
+
+The whole of `.ci/run` on a clean clone of commit f8ca955 took 35.6 minutes
+of wall time and 198 CPU-minutes (user and system time of every process,
+from `/usr/bin/time`) on eight cores shared with two other simulations,
+against a budget of 50 minutes and 360 CPU-minutes. The sign-off of int1
+took about 3 minutes of it, and the converter's 33.7 minutes.
+
+Each bench was then run alone with `signoff sim` on six cores, at the
+corners and mismatch samples of its rows, while other jobs used the other
+two. Its time is listed in the following table, with the CPU-minutes of all
+its runs and its time-out (`minutes`, for each run).
+
+| Bench | Runs | Wall (min) | CPU (min) | Time-out (min) |
+|---|---|---|---|---|
+| bias_startup | 13 | 0.3 | 0.9 | 30 |
+| fe_charge | 3 | 0.8 | 2.0 | 30 |
+| ota1_open | 3 | 0.9 | 2.5 | 30 |
+| int1_reset | 3 | 0.5 | 1.1 | 30 |
+| int1_step | 3 | 1.1 | 2.8 | 30 |
+| int1_gain | 13 | 1.6 | 6.3 | 30 |
+| int2_step | 3 | 0.4 | 1.0 | 20 |
+| quantizer | 11 | 2.7 | 13.6 | 40 |
+| cdc_tt | 1 | 18.2 | 17.7 | 60 |
+| modulator | 3 (9 ngspice runs) | 33.0 | 151.6 | 120 |
+
+The modulator's three ngspice runs at each corner run in parallel, so its
+three corners put nine runs on six cores, and its CPU time grew under that
+load from about 10 CPU-minutes a run alone (design notes, 1.14) to about
+17. The phases and tap_step benches carry no row of the sign-off and run
+only under `make crossed`.
