@@ -5,7 +5,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic layout extract layout_png sim test unit signoff diagram crossed solver model clean
+.PHONY: all logic layout extract layout_png sim test unit signoff diagram datasheet_plots crossed solver model clean
 
 all: logic layout extract
 
@@ -79,6 +79,10 @@ unit: logic
 
 diagram:
 	$(PYTHON) scripts/block_diagram.py
+
+# datasheet curves from the model bench's records of the last sign-off run
+datasheet_plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 # shortest block benches at crossed corners, outside CI
 crossed: logic

@@ -29,8 +29,6 @@ module logic_tb;
   localparam int  REPORT_LIMIT    = 30;
 
   // model's capacitor network in units, as in the front end
-  localparam int  OFFSET_UNITS    = 9;
-  localparam int  FEEDBACK_UNITS  = 8;
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -95,12 +93,18 @@ module logic_tb;
   // Capacitances
   // --------------------------------------------------------------------------
 
+  // Ct after a search or a load, with the Cu/2 cell in
   function automatic real ct(input int code);
-    ct = (OFFSET_UNITS + code) * model.cu + 2.0 * model.ch;
+    ct = model.c0_high + model.cfb + (code[0] ? model.cbit0 : 0.0) + (code[1] ? model.cbit1 : 0.0) +
+         (code[2] ? model.cbit2 : 0.0) + (code[3] ? model.cbit3 : 0.0) + (code[4] ? model.cbit4 : 0.0);
   endfunction
 
   function automatic real cfb();
-    cfb = FEEDBACK_UNITS * model.cu + model.ch;
+    cfb = model.cfb;
+  endfunction
+
+  function automatic real unit();
+    unit = model.cbit0;
   endfunction
 
   function automatic real ideal_mean(input real cx_input, input int code);
@@ -413,7 +417,7 @@ module logic_tb;
   task directed_search(input int code, input real fraction, input int expected,
                        input bit judge_mean, input bit load_inside);
     wait_samples(100);
-    set_input(ct(code) + fraction * model.cu);
+    set_input(ct(code) + fraction * unit());
     expected_mean = -1.0;
     pulse_cal();
     if (load_inside) begin
