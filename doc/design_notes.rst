@@ -649,3 +649,14 @@ step, which costs about 0.8 CPU-seconds more. cu, ch and Cp set the ideal
 means and the codes of cdc_tt and the modulator. At tt the ideal of cdc_tt
 at code 26 rises from 0.516 to 0.530, about half of the gap in 1.8, and the
 nearest code becomes 27. The modulator's 16 pF run moves from code 22 to 23.
+
+5.5 Logic testbench left on the typed unit counts
+-------------------------------------------------
+
+Once the model took C0, the search cell, the trim bits and Cfb from the
+front end's DAC run, the first ``signoff sim`` of logic_tb stopped in
+iverilog, because the testbench still built Ct and Cfb from the model's
+former cu and ch with the unit counts of the transfer function. It now
+takes Ct and Cfb from the same measured parameters as the model, so its
+ideal means and directed search cases follow the DAC that the model
+switches.

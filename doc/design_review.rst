@@ -12,9 +12,8 @@ CDC Architecture Review Table
 The plan was reviewed before design by readers who had no part in it. They
 worked concrete cases by hand and reported only faults they could show. The
 table below gives each failing case, its severity, the fix, and the test or
-run that covers it. A run marked *later* belongs to a part that is not built
-yet and is listed in ``signoff/pending``. The figures of the runs named here
-are in the README.
+run that covers it. The figures of the runs named here are in the README
+and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -44,15 +43,17 @@ are in the README.
      - The feedback DAC is bipolar (+-Cfb VDD per side about the trim charge),
        so the span uses means 0.25 to 0.75.
      - ``modulator`` runs Cr near -0.9, 0 and +0.9 pF at every corner.
-       ``make model`` sweeps Cr from -1.2 to +1.2 pF with the integrator
-       peaks at typical parameters. The sweep at each corner is *later*.
+       ``model`` sweeps Cr from -1.2 to +1.2 pF at every corner and prints
+       each integrator's peak (no row).
    * - 3
      - Pad capacitance on the electrode nodes is differential baseline
        (Cx' = Cx + Cp/2); a model without it is off by 0.28 of full scale.
      - serious
      - Benches carry 1 pF pads, and the ideal mean uses Cx' with Cp measured
        in the same run (case 17).
-     - ``cdc_tt`` and ``modulator``. The trim row is *later*.
+     - ``cdc_tt`` and ``modulator``, and ``model`` (row ``trim``) with Cp
+       measured in its own run. ``modulator`` compares the model with the
+       transistors (row ``agreement``).
    * - 4
      - Exchanging whole capacitors moved each summing node by the full int1
        state and pulled the OTA gate below ground.
