@@ -76,7 +76,161 @@ Target to interferer                   up to 500 fF at 1 V
 4. Electrical Characteristics
 =============================
 
-@CHARACTERISTICS@
+The characteristics below come from one ``.ci/run`` on a clean clone of
+commit dc1460c (2026-12-21). Each gives the specification's limit, the worst
+figure over the corners that its row runs (tt, ss_cold and ff_hot unless
+one is named), the margin and the run that made it. Schematic means that
+every block but int1 is simulated from its schematic with estimated wire
+loads, and int1 extracted means its drawn layout with wiring capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 11 11 13 18
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+     - Run
+   * - Supply power, 1.8 V, 27 C, 16 pF electrodes
+     - at most 750 uW
+     - 591.4 uW
+     - tt
+     - 158.6 uW
+     - cdc_tt, int1 extracted
+   * - Supply power, stretch goal
+     - at most 400 uW
+     - 591.4 uW
+     - tt
+     - missed by 191.4 uW
+     - cdc_tt, int1 extracted
+   * - Bitstream mean against ideal, 300 samples with trim and interferer
+     - at most 0.03
+     - 0.0015
+     - tt
+     - 0.0285
+     - cdc_tt, int1 extracted
+   * - Bitstream mean against ideal, worst of 4, 8 and 16 pF, 200 samples
+     - at most 0.03
+     - 0.0050
+     - ss_cold
+     - 0.0250
+     - modulator, int1 extracted
+   * - Model against transistors, same three inputs
+     - at most 0.03
+     - 0.005
+     - every corner
+     - 0.025
+     - modulator, model and int1 extracted
+   * - int1 DC gain, full trim load, converter sign-off
+     - at least 66 dB
+     - 88.37 dB
+     - ss_cold
+     - 22.4 dB
+     - int1_gain, int1 extracted
+   * - int1 DC gain, full trim load, int1 sign-off
+     - at least 66 dB
+     - 88.16 dB
+     - ss_cold
+     - 22.2 dB
+     - int1_gain, int1 extracted
+   * - int1 DC gain under mismatch, 10 samples
+     - at least 66 dB
+     - 84.55 dB
+     - ss_cold
+     - 18.6 dB
+     - int1_gain, int1 extracted
+   * - Quantizer, correct sign 2 mV beyond the trip point
+     - at most 100 ns
+     - 1.28 ns
+     - ss_cold
+     - 98.7 ns
+     - quantizer, schematic
+   * - Quantizer under mismatch, 10 samples
+     - at most 100 ns
+     - 1.30 ns
+     - ss_cold
+     - 98.7 ns
+     - quantizer, schematic
+   * - int1 step overshoot, differential and common mode
+     - at most 10 %
+     - 0.093 %
+     - ff_hot
+     - 9.9 %
+     - int1_step, int1 extracted
+   * - int2 step overshoot, differential and common mode
+     - at most 10 %
+     - 0.30 %
+     - tt
+     - 9.7 %
+     - int2_step, schematic
+   * - Bias start-up to 5 %, 1 us and 1 ms supply ramps
+     - at most 50 us
+     - 1.52 us
+     - ss_cold
+     - 48.5 us
+     - bias_startup, schematic
+   * - Bias start-up under mismatch, 10 samples
+     - at most 50 us
+     - 1.60 us
+     - ss_cold
+     - 48.4 us
+     - bias_startup, schematic
+   * - Noise per 1 ms conversion, rms
+     - at most 100 aF
+     - 16.8 aF
+     - ff_hot
+     - 83.2 aF
+     - model, .noise and kT/C estimate
+   * - Noise per conversion, stretch goal
+     - at most 50 aF
+     - 16.8 aF
+     - ff_hot
+     - 33.2 aF
+     - model, .noise and kT/C estimate
+   * - Rejection of 1 V, 1.5 kHz through 500 fF, 1 % mismatch
+     - at least 90 dB
+     - 143.5 dB
+     - ss_cold
+     - 53.5 dB
+     - model
+   * - Baselines 0 to 6 pF within 0.2 pF after the search, 200 draws
+     - at least 98 %
+     - 100 %
+     - every corner
+     - 2 %
+     - model with the logic
+   * - Failed checks of the logic testbench
+     - at most 0
+     - 0
+     - no corner
+     - 
+     - logic and model in Icarus
+   * - Outputs unknown after reset
+     - at most 0
+     - 0
+     - no corner
+     - 
+     - logic in Icarus
+   * - Routed logic, DRC and routing violations
+     - at most 0
+     - 0
+     - no corner
+     - 
+     - OpenROAD flow, sky130hd
+   * - Worst slack, slow Liberty (ss_n40C_1v60), 5 % derate
+     - at least 0 ns
+     - 0.449 ns
+     - slow
+     - 0.449 ns
+     - routed logic
+   * - Worst slack, fast Liberty (ff_n40C_1v95), 5 % derate
+     - at least 0 ns
+     - 0.126 ns
+     - fast
+     - 0.126 ns
+     - routed logic
 
 5. Transfer Function
 ====================
@@ -100,7 +254,8 @@ where b[n] is the bit of sample n, n = 0 ... 999, and sample 0 is the one
 with FRAME high.
 
 The figures below come from the real-number model at the parameters that
-its bench measures at each corner (@MODEL_RUN@).
+its bench measured at each corner in the same run (``model``, commit
+dc1460c).
 
 .. image:: datasheet_transfer.png
    :width: 60 %
@@ -128,7 +283,7 @@ Event                               Time
 Phase 1 (electrodes excited)        tick 0.5 to tick 2
 Latch fires                         start of tick 1
 Decision registered, BS changes     start of tick 2
-Gap sequence (plates, island)       from the end of phase 1, about 20 ns
+Gap sequence (plates, island)       12 to 19 ns after phase 1 falls
 Phase 2 (charge to int1)            tick 2.5 to tick 4
 BS valid for the host               rising CLK edge that starts tick 3
 ==================================  ============================================
@@ -159,7 +314,7 @@ A tester runs it as follows.
 2. Set the probe at its rest position.
 3. Raise CAL and hold it high for at least two CLK periods. READY falls
    on the third rising CLK edge after CAL rises.
-4. Wait for READY to rise, about 0.34 ms after CAL (the rest of the
+4. Wait for READY to rise, about 0.33 ms after CAL (the rest of the
    warm-up, if any, and five trials of 64 samples). FRAME rises with it.
 5. Read TRIM[4:0] and store it. CAL may return low at any time after
    step 3, and must be low before the next search.
@@ -171,7 +326,8 @@ MSB, resets both integrators, counts the ones of BS over 64 samples and
 keeps the bit when the count exceeds 32. The Cu/2 cell is then switched back
 in. The residual Cx' - Ct after the search lies between about -0.33 Cu
 and +0.67 Cu. The residual over 200 random baselines at each corner is
-shown below (@MODEL_RUN@).
+shown below (``model``, commit dc1460c). The worst residual was 181 fF
+(ss_cold), against the 200 fF of the specification.
 
 .. image:: datasheet_trim.png
    :width: 60 %
@@ -182,7 +338,14 @@ and RST_N stops it and returns TRIM to 16 with the Cu/2 cell in.
 8. Layout
 =========
 
-@LAYOUT@
+int1 is drawn by ``layout/int1.tcl`` from the kit's Magic device generators
+and measures 143,955 um2. Its transistors stand in two rows with a routing
+channel between them, the input pair is common-centroid (ABBA), and Cint_a
+and Cint_b are interdigitated in four columns of two units ringed by 16
+dummy units. The int1 sign-off (``signoff/int1.toml``) runs DRC in KLayout
+and Magic, LVS, extraction of wiring capacitance and the int1_gain row on
+the extracted block. The other blocks are not drawn yet, so the macro's
+outline and pin positions are not fixed.
 
 .. image:: int1_layout.png
    :width: 80 %
@@ -190,4 +353,20 @@ and RST_N stops it and returns TRIM to 16 with the Cu/2 cell in.
 9. Open Items
 =============
 
-@OPEN@
+The following items are open. None of them is a row of the specification.
+
+* The noise figure is an estimate. ngspice has no periodic noise analysis,
+  so the model takes OTA1 and switch noise from ``.noise`` of the int1 block
+  and adds kT/C of phase 1.
+* The model's sweep of Cr from -1.2 to +1.2 pF puts int1's peak at
+  0.262 V a side at ff_hot (Cr = +1.0 pF), 12 mV beyond the 0.25 V window
+  of the plan. The converter meets its function row at ff_hot at Cr near
+  +0.9 pF on the transistors.
+* Magic's extraction adds metal4-to-metal3 overlap capacitance across every
+  MIM unit on top of the MIM device, so the extracted int1 carries Cint and
+  Cc about 4.3 % and 4.5 % high.
+* Only int1 is drawn. The macro's outline, pins and power grid are not
+  fixed yet.
+* The sign-off is estimated to need about 125 minutes on a two-core
+  machine, over the 120 minutes that CI may take.
+* The stretch power of 400 uW is missed (591 uW).

@@ -282,6 +282,20 @@ it against the schematic and its own extraction. int1_gain on it read
 88.9 dB at tt against 89.3 dB with the fingers apart, and one modulator run
 at tt took 9.5 CPU-minutes (single runs).
 
+1.15 Sign-off time on two cores
+-------------------------------
+
+A ``.ci/run`` of commit f8ca955 on two cores (``taskset``, so ``nproc``
+gave 2) took 111.9 minutes and 218 CPU-minutes, against 35.6 minutes and
+198 CPU-minutes on eight. The modulator's nine runs take more than half of
+it. The model bench, its rerun by the trim fault, the parameter runs of
+the modulator, the logic bench and the flow added about 35 CPU-minutes
+alone, so the sign-off of dc1460c is expected to need about 125 minutes on
+two cores, over the 120 minutes that CI may take. It was not run on two
+cores. The cost of a whole-converter run lies in the buf_2 drivers of the
+mixed view and the front end (1.14 and the profile of the first circuit),
+which the next changes must cut.
+
 2. Blocks
 =========
 

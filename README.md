@@ -17,44 +17,61 @@ extracted; the other blocks are schematics with estimated wire loads.
 
 ## 1. Results
 
-The converter is not signed off: the real-number model, the trim search, the
-logic bench and flow and the datasheet are not built yet, and their rows
-stand in `signoff/pending`. The figures below come from one `.ci/run` on a clean clone of
-commit f8ca955 (2026-12-21). Benches that hold int1 simulate its extracted
-layout with wiring capacitance (int1 extracted). The other blocks are
-schematics with estimated wire loads, so signoff labels every row of the
-converter as met on the schematic. Mismatch rows give the worst of ten
-samples at ss_cold.
+Both sign-offs end SIGNOFF PASS in one `.ci/run` on a clean clone of commit
+dc1460c (2026-12-21), and every figure below comes from that run. Benches
+that hold int1 simulate its extracted layout with wiring capacitance (int1
+extracted). The other blocks are schematics with estimated wire loads, so
+signoff labels the converter's rows as met on the schematic. Mismatch rows
+give the worst of ten samples at ss_cold. The model's rows come from the
+real-number model with the parameters that its bench measured on the blocks
+at the same corner. The datasheet (doc/datasheet.rst) lists the same
+figures with their margins.
 
-The locked rows are listed in the following table, with their figures at each corner.
+The locked rows are listed in the following table, with their figures at
+each corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench | int1 |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| power | at most 750 uW | 591.4 uW | | | cdc_tt | extracted |
-| power_stretch | at most 400 uW | 591.4 uW, missed (stretch) | | | cdc_tt | extracted |
-| function_tt | at most 0.03 | 0.0145 | | | cdc_tt | extracted |
-| function | at most 0.03 | 0.0142 | 0.0111 | 0.0155 | modulator | extracted |
-| agreement | at most 0.03 | open | open | open | modulator | model not built |
-| int1_gain (converter) | at least 66 dB | 90.19 dB | 88.37 dB | 88.49 dB | int1_gain | extracted |
-| int1_gain (int1 sign-off) | at least 66 dB | 88.89 dB | 88.16 dB | 88.45 dB | int1_gain | extracted |
-| int1_gain_mismatch | at least 66 dB | | 84.55 dB | | int1_gain | extracted |
-| quantizer | at most 100 ns | | 1.28 ns | | quantizer | |
-| quantizer_mismatch | at most 100 ns | | 1.30 ns | | quantizer | |
-| int1_stability | at most 10 % | 0.061 % | 0.0064 % | 0.093 % | int1_step | extracted |
-| int2_stability | at most 10 % | 0.299 % | 0.235 % | 0.0001 % | int2_step | |
-| bias_startup | at most 50 us | 0.78 us | 1.52 us | 0.47 us | bias_startup | |
-| bias_startup_mismatch | at most 50 us | | 1.60 us | | bias_startup | |
-| noise, noise_stretch, rejection, trim | | open | open | open | model | model not built |
-| logic_bench, logic_reset | | open | | | logic_tb | not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | | open | | | logic_flow | not built |
+| power | at most 750 uW | 591.4 uW | | | cdc_tt | int1 extracted |
+| power_stretch | at most 400 uW | 591.4 uW, missed (stretch) | | | cdc_tt | int1 extracted |
+| function_tt | at most 0.03 | 0.0015 | | | cdc_tt | int1 extracted |
+| function | at most 0.03 | 0.0045 | 0.0050 | 0.0033 | modulator | int1 extracted |
+| agreement | at most 0.03 | 0.005 | 0.005 | 0.005 | modulator | model and int1 extracted |
+| int1_gain (converter) | at least 66 dB | 90.19 dB | 88.37 dB | 88.49 dB | int1_gain | int1 extracted |
+| int1_gain (int1 sign-off) | at least 66 dB | 88.89 dB | 88.16 dB | 88.45 dB | int1_gain | int1 extracted |
+| int1_gain_mismatch | at least 66 dB | | 84.55 dB | | int1_gain | int1 extracted |
+| quantizer | at most 100 ns | | 1.28 ns | | quantizer | schematic |
+| quantizer_mismatch | at most 100 ns | | 1.30 ns | | quantizer | schematic |
+| int1_stability | at most 10 % | 0.061 % | 0.0064 % | 0.093 % | int1_step | int1 extracted |
+| int2_stability | at most 10 % | 0.299 % | 0.235 % | 0.0001 % | int2_step | schematic |
+| bias_startup | at most 50 us | 0.78 us | 1.52 us | 0.47 us | bias_startup | schematic |
+| bias_startup_mismatch | at most 50 us | | 1.60 us | | bias_startup | schematic |
+| noise | at most 100 aF | 16.8 aF | 16.6 aF | 16.8 aF | model | model, estimate |
+| noise_stretch | at most 50 aF | 16.8 aF | 16.6 aF | 16.8 aF | model | model, estimate |
+| rejection | at least 90 dB | 143.8 dB | 143.5 dB | 143.6 dB | model | model |
+| trim | at least 98 % | 100 % | 100 % | 100 % | model | model with the logic |
+| logic_bench | at most 0 | 0 | | | logic_tb | logic and model in Icarus |
+| logic_reset | at most 0 | 0 | | | logic_tb | logic in Icarus |
+| flow_violations | at most 0 | 0 | | | logic_flow | routed logic |
+| flow_slack_slow | at least 0 ns | 0.449 ns | | | logic_flow | routed logic, ss_n40C_1v60 |
+| flow_slack_fast | at least 0 ns | 0.126 ns | | | logic_flow | routed logic, ff_n40C_1v95 |
+
+The noise is an estimate, because ngspice has no periodic noise analysis.
+The model takes the noise of OTA1 and the phase-2 switches from `.noise` of
+the int1 block and adds kT/C of phase 1 as an estimate (doc/model.rst). The
+agreement reads 0.005, one bit in 200, at every corner. The slack rows are
+hold slack, and setup slack is at least 72.7 ns at both Liberty corners.
 
 The int1 sign-off (`signoff/int1.toml`) runs the same int1_gain deck, but
 takes the kit cells that shape its clocks from their extracted views, where
 the converter's sign-off takes their schematics. The two readings differ by
-1.3 dB at tt. The int1 sign-off also passes DRC (KLayout and Magic),
-LVS (77 devices and 15 ports), extraction (6381 fF of wiring) and its planted
-layout fault, and ends SIGNOFF PASS. The converter's sign-off ends SIGNOFF
-OPEN, because every row that fails stands in `signoff/pending`.
+1.3 dB at tt. The int1 sign-off also passes DRC (KLayout and Magic), LVS
+(77 devices and 15 ports), extraction (6381 fF of wiring) and its planted
+layout fault. The converter's sign-off catches its three planted faults: the
+bias start-up device on the wrong gate line (bias_startup), the trim search
+keeping a bit at a count of exactly 32 (logic_bench), and the Cu/2 search
+cell driven by trim bit 0 instead of th (trim, 61 % at tt in a single run
+of the patched copy).
 
 Rows of the project's own hold the figures that the review of the first
 circuit asked to keep met. They are listed in the next table.
@@ -71,7 +88,10 @@ The crossed corners (ss with low passives, ff at 1.62 V and 105 C, sf and
 fs cold) are run outside CI by `make crossed`, and every row that their
 benches carry was met there (doc/design_notes.rst, 1.13). Under the tight
 solver reference the modulator's mean agreed with the sign-off settings to
-four places at tt and ss_cold (1.12).
+four places at tt and ss_cold (1.12). The model's sweep of Cr from -1.2 to
++1.2 pF puts int1's peak at 0.262 V a side at ff_hot (Cr = +1.0 pF),
+12 mV beyond the plan's 0.25 V window, which no row bounds. The modulator's
++0.9 pF input at ff_hot meets function on the transistors.
 
 ## 2. Operation
 
@@ -190,14 +210,16 @@ the RTL in Icarus through ngspice's d_cosim and drives every output through a
 sky130_fd_sc_hd__buf_2 on transistors, and draws int1 into
 `build/layout/int1.gds`. The whole-converter benches use the mixed view,
 because the kit-cell flip-flops need time steps of 0.2 to 2 ns
-(doc/design_notes.rst, 1.6 and 1.9). Three targets run outside CI and record
-their results in the design notes:
+(doc/design_notes.rst, 1.6 and 1.9). The targets below run outside CI. The
+crossed-corner and solver runs record their results in the design notes.
 
 | Target | What it runs |
 |---|---|
 | `make crossed` | each block's shortest bench at the crossed corners (ss with low passives, ff at 1.62 V and 105 C, sf and fs cold) |
 | `make solver` | one modulator input under the sign-off solver settings and a tight reference, at tt and ss_cold |
 | `make layout_png`, `make diagram` | the layout picture and the block diagram in doc/ |
+| `make datasheet_plots` | the datasheet's curves in doc/, from the model bench's records of the last sign-off run |
+| `make model` | the real-number model at typical parameters |
 
 ## 4. Files
 
@@ -229,16 +251,23 @@ The drawn block measures 143,955 um2 (int1 sign-off, `int1.area_um2`).
 
 ## 6. Bench Times
 
-The whole of `.ci/run` on a clean clone of commit f8ca955 took 35.6 minutes
-of wall time and 198 CPU-minutes (user and system time of every process,
-from `/usr/bin/time`) on eight cores shared with two other simulations,
-against a budget of 50 minutes and 360 CPU-minutes. The sign-off of int1
-took about 3 minutes of it, and the converter's 33.7 minutes.
+The whole of `.ci/run` on a clean clone of commit dc1460c took 51.9 minutes
+of wall time and 253 CPU-minutes (user and system time of every process,
+from `/usr/bin/time`), on six cores while a second CI run used the other
+two. The same run on a clean clone of commit f8ca955, before the model,
+the trim search, the logic bench and the flow, took 35.6 minutes and 198
+CPU-minutes on eight cores shared with two other simulations, and 111.9
+minutes and 218 CPU-minutes on two cores (`taskset`, so `nproc` gave 2).
+The benches added since cost about 35 CPU-minutes alone, so a two-core
+machine is expected to need about 125 minutes, over the 120 minutes that CI
+may take. This stands in `signoff/pending`.
 
-Each bench was then run alone with `signoff sim` on six cores, at the
-corners and mismatch samples of its rows, while other jobs used the other
-two. Its time is listed in the following table, with the CPU-minutes of all
-its runs and its time-out (`minutes`, for each run).
+Each bench of commit f8ca955 was run alone with `signoff sim` on six cores,
+at the corners and mismatch samples of its rows, while other jobs used the
+other two. The benches added since were timed in the CI run of dc1460c,
+from the CPU seconds that they print. Each time is listed in the following
+table, with the CPU-minutes of all its runs and its time-out (`minutes`,
+for each run).
 
 | Bench | Runs | Wall (min) | CPU (min) | Time-out (min) |
 |---|---|---|---|---|
@@ -252,9 +281,16 @@ its runs and its time-out (`minutes`, for each run).
 | quantizer | 11 | 2.7 | 13.6 | 40 |
 | cdc_tt | 1 | 18.2 | 17.7 | 60 |
 | modulator | 3 (9 ngspice runs) | 33.0 | 151.6 | 120 |
+| model | 3 | about 4 each | 11.6 | 30 |
+| logic_tb | 1 | 0.14 | 0.14 | 2 |
+| logic_flow | 1 | 2.5 | 2.3 | 15 |
 
 The modulator's three ngspice runs at each corner run in parallel, so its
 three corners put nine runs on six cores, and its CPU time grew under that
 load from about 10 CPU-minutes a run alone (design notes, 1.14) to about
-17. The phases and tap_step benches carry no row of the sign-off and run
-only under `make crossed`.
+17. Since dc1460c it also measures the model's parameters at its corner
+and runs the model at its three inputs, about 1.3 CPU-minutes a corner.
+The fault check of the converter took 7.3 minutes, most of it in the
+model bench, which the trim fault reruns at every corner. The phases and
+tap_step benches carry no row of the sign-off and run only under
+`make crossed`.
