@@ -292,9 +292,10 @@ it. The model bench, its rerun by the trim fault, the parameter runs of
 the modulator, the logic bench and the flow added about 35 CPU-minutes
 alone, so the sign-off of dc1460c is expected to need about 125 minutes on
 two cores, over the 120 minutes that CI may take. It was not run on two
-cores. The cost of a whole-converter run lies in the buf_2 drivers of the
-mixed view and the front end (1.14 and the profile of the first circuit),
-which the next changes must cut.
+cores. A profile of a short cdc_tt run at tt on the first circuit put
+41 % of device evaluation in the 36 buf_2 drivers of the mixed view and
+19 % in the front end, so the cut must come from the whole-converter
+runs.
 
 2. Blocks
 =========
