@@ -17,13 +17,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
-SOURCES = [
-    ROOT / "rtl" / "cell_models.sv",
-    ROOT / "rtl" / "cdc_logic.sv",
-    ROOT / "model" / "cdc_model.sv",
-    ROOT / "benches" / "logic_tb.sv",
-]
+from cdc import model
+
+# the model's sources with this testbench in place of the model's own
+SOURCES = [source for source in model.SOURCES if source.name != "model_tb.sv"] + [ROOT / "benches" / "logic_tb.sv"]
 
 PARAMETERS = ROOT / "tests" / "cases" / "model_typical.txt"
 
@@ -41,7 +40,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "logic_tb.vvp"
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(binary)] + [str(source) for source in SOURCES],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         print(compiled.stdout + compiled.stderr, file=sys.stderr)

@@ -150,7 +150,7 @@ def compile_model(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(binary)]
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "model_tb", "-o", str(binary)]
                             + [str(source) for source in SOURCES], capture_output=True, text=True)
     if result.returncode != 0 or not binary.exists():
         raise ModelError(f"model: iverilog failed\n{result.stdout}{result.stderr}")

@@ -570,7 +570,7 @@ def simulate(folder, pattern, samples=SIMULATED_SAMPLES, reset_at=None):
     pattern_file = folder / "pattern.mem"
     pattern_file.write_text("".join(f"{bit}\n" for bit in pattern))
     binary = folder / "logic_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary)] + [str(source) for source in SOURCES],
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-o", str(binary)] + [str(source) for source in SOURCES],
                    check=True, capture_output=True, text=True, timeout=120)
     result = subprocess.run(
         ["vvp", "-n", str(binary), f"+pattern={pattern_file}", f"+bits={len(pattern)}",

@@ -245,7 +245,7 @@ def check_conversion(samples, start):
 @pytest.fixture(scope="module")
 def binary(tmp_path_factory):
     path = tmp_path_factory.mktemp("search") / "search_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(path)] + [str(source) for source in SOURCES],
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(path)] + [str(source) for source in SOURCES],
                    check=True, capture_output=True, text=True, timeout=120)
     return path
 

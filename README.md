@@ -181,8 +181,10 @@ listed below.
 ## 3. Use
 
 The project needs the `signoff` command of this machine, ngspice 45, Yosys with
-the sky130_fd_sc_hd Liberty, Icarus Verilog, Magic, Netgen, KLayout, Python 3
-with NumPy and pytest, and sky130A under `PDK_ROOT`. `signoff` is the
+the sky130_fd_sc_hd Liberty, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD
+with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3
+with NumPy and pytest, and sky130A under `PDK_ROOT`. The datasheet's curves
+also need matplotlib, outside CI. `signoff` is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
